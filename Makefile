@@ -13,7 +13,7 @@ RTL        = rtl/npf_seq.sv rtl/npf_seq_cosim.sv
 # the measurement scripts run under signoff find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv tones resp test signoff pending check clean
+.PHONY: all rtl venv tones resp crossings test signoff pending check clean
 
 all: rtl
 
@@ -49,11 +49,38 @@ tones: venv
 resp: rtl venv
 	signoff sim $(CONFIG) resp --corner tt --at flo=8e8 --samples 0
 
+# Block benches at the crossings of the specified ranges, outside CI. The
+# configuration is written into build/ so that CI never runs it.
+CROSS_DIR     = build/crossings
+CROSS_BENCHES = clkgen bias outstage core
+CROSS_CORNERS = ss_cold_hv ff_hot_lv ss_bcs ff_wcs
+
+crossings: rtl venv
+	@mkdir -p $(CROSS_DIR)
+	@printf '%s\n' 'include = "$(CONFIG)"' \
+	  '[[corner]]' 'name = "ss_cold_hv"' 'process = "ss"' 'vdd = 1.32' 'temp = -40' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	  '[[corner]]' 'name = "ff_hot_lv"' 'process = "ff"' 'vdd = 1.08' 'temp = 85' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "ss_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = -40' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "ff_wcs"' 'process = "ff"' 'vdd = 1.32' 'temp = 85' \
+	  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' > $(CROSS_DIR)/crossings.toml
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  signoff sim $(CROSS_DIR)/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out $(CROSS_DIR)/$$bench.$$corner > $(CROSS_DIR)/$$bench.$$corner.log 2>&1; \
+	  echo "$$bench $$corner: exit $$?, log $(CROSS_DIR)/$$bench.$$corner.log"; \
+	done; done
+
 test: venv
 	python3 -m pytest -q -rx tests
 
+# CPU time of every simulation, summed from the children of each run
 signoff: rtl venv
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@rm -f build/cpu_minutes.txt
+	@status=0; for config in $(CONFIGS); do \
+	  $(PYTHON) scripts/cpu_time.py signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -64,6 +91,8 @@ check: rtl venv
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
+	echo "CPU time of the sign-off runs (limit 200 CPU-minutes):"; \
+	$(PYTHON) scripts/cpu_time.py --sum || status=1; \
 	exit $$status
 
 clean:

@@ -1,4 +1,4 @@
-* npf_bias start-up, power-down and regulator loop gain with its real loads
+* npf_bias start-up, power-down and loop gains with their real loads
 
 * ==== bias.sp      bias start-up, power-down and loop testbench ====
 
@@ -29,11 +29,16 @@ XPREN pre  0    0    0    sg13_lv_nmos w=1u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Block and loads
 * ------------------------------------------------------------------------------
-XBIAS vdd 0 en pre vddg vgb vcm vbn pred prebd npf_bias
+* The feedback inputs are joined through 0 V sources, which carry the
+* injection of the loop-gain runs.
+XBIAS vdd 0 en pre vddg vddgs vgb vgbs vcm vbn pred prebd enb reps npf_bias
+VLPG  vddg vddgs 0
+VLPB  vgb  vgbs  0
 
-* The gated LO drivers rest high in Settle, so LO1 to LO4 sit at VDD.
-XCORE 0 vddg vgb vcm pred prebd inp inm vdd vdd vdd vdd
-+     o1p o1m o2p o2m s1ip s1im s1qp s1qm s2ip s2im s2qp s2qm npf_core
+* The gated LO drivers rest high in Settle, so LO1 to LO4 sit at VDD and
+* LOC at VSS.
+XCORE 0 vddg vgb vcm pred prebd enb inp inm vdd vdd vdd vdd 0
++     o1p o1m o2p o2m s1ip s1im s1qp s1qm s2ip s2im s2qp s2qm reps npf_core
 
 * uic starts every capacitor empty, so with the LO inputs at VDD the switch
 * gates start high and discharge into VGB, as when EN rises and the drivers
@@ -47,7 +52,7 @@ XCLP  outp 0 cap_cmim w=18.3u l=18.3u
 XCLN  outn 0 cap_cmim w=18.3u l=18.3u
 
 .control
-save vdd vddg vgb vcm vbn i(VDD) xbias.fb
+save vdd vddg vgb vcm vbn i(VDD) vddgs vgbs
 tran 0.1n 600n uic
 
 * ------------------------------------------------------------------------------
@@ -86,31 +91,58 @@ echo "pd_ua = $&pd_ua"
 echo "supply_ma = $&supply_ma"
 
 * ------------------------------------------------------------------------------
-* Regulator loop gain
+* Loop gains
 * ------------------------------------------------------------------------------
-alter @v.xbias.vloop[acmag] = 1
-ac dec 40 1e4 1e10
-let loopgain = -v(vddg) / v(xbias.fb)
-let gain_db  = db(loopgain)
-let phase_deg = 180 / pi * cph(loopgain)
-let pm_deg = 0
-let ugf_mhz = 0
-let k = 1
-let n = length(gain_db)
-while k < n
-  if gain_db[k-1] ge 0
-    if gain_db[k] lt 0
-      let pm_deg = 180 + phase_deg[k]
-      let ugf_mhz = frequency[k] / 1e6
+* Each loop is broken at its feedback gate in turn, and the worse margin of
+* the VDDG regulator and the VGB follower is pm_deg.
+set worst = 360
+set missing = 0
+foreach loop vddg vgb
+  if $loop eq vddg
+    alter @vlpg[acmag] = 1
+    alter @vlpb[acmag] = 0
+  else
+    alter @vlpg[acmag] = 0
+    alter @vlpb[acmag] = 1
+  end
+  ac dec 40 1e4 1e10
+  let loopgain = -v($loop)/v({$loop}s)
+  let gain_db = db(loopgain)
+  let phase_deg = 180/pi*cph(loopgain)
+  let margin = 360
+  let k = 1
+  let n = length(gain_db)
+  while k < n
+    if gain_db[k-1] ge 0
+      if gain_db[k] lt 0
+        let part = gain_db[k-1]/(gain_db[k-1] - gain_db[k])
+        let crossing_pm = 180 + phase_deg[k-1] + part*(phase_deg[k] - phase_deg[k-1])
+        if crossing_pm < margin
+          let margin = crossing_pm
+          let ugf = frequency[k-1] + part*(frequency[k] - frequency[k-1])
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if margin > 359
+    echo "bias: the $loop loop gain never crosses 0 dB"
+    set missing = 1
+  else
+    let ugf_mhz = real(ugf)/1e6
+    let dc_db = gain_db[0]
+    let margin = real(margin)
+    echo "pm_{$loop}_deg = $&margin"
+    echo "ugf_{$loop}_mhz = $&ugf_mhz"
+    echo "loop_{$loop}_dc_db = $&dc_db"
+    if margin < $worst
+      set worst = "$&margin"
     end
   end
-  let k = k + 1
 end
-let dc_gain_db = gain_db[0]
-
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "loop_dc_db = $&dc_gain_db"
+if $missing = 0
+  echo "pm_deg = $worst"
+end
 .endc
 
 .end

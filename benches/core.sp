@@ -1,61 +1,56 @@
-* ==== core.sp      filter core multi-tone response ====
-
-.include ../cells/npf_core.spice
+* ==============================================================================
+* core.sp      filter core multi-tone response on its own bias and clock
+* ==============================================================================
+* gmon = 1 runs the core as in the macro. gmon = 0 takes the transconductors
+* off: the core's VDDG and VCM pins go to VSS and its VGB pin to VGB - VCM,
+* so the baseband rests at VSS, no junction of the unpowered inverters is
+* forward biased, and the switches keep their gate overdrive. Four spare
+* transconductors then load the regulator in their place.
 
 .param flo     = 8e8
-.param tlo     = {1/flo}
-.param tedge   = 40p
-.param tgap    = 40p
+.param gmon    = 1
 .param atone   = 4.47m
 .param fstep   = 2e6
-.param tsettle = 200n
 .param twindow = {1/fstep}
-.param gmon    = 1
+.param ten     = 1n
+.param trun    = 100n
+.param tsettle = {trun + 200n}
+
+.param ron     = {gmon > 0.5 ? 1m : 100meg}
+.param roff    = {gmon > 0.5 ? 100meg : 1m}
+
+.include ../cells/npf_clkgen.spice
+.include ../cells/npf_bias.spice
+.include ../cells/npf_core.spice
+.include ../cells/npf_outstage.spice
+.include clock.inc
+
+Vdd    vdd 0 {vdd}
 
 * ==============================================================================
-* Supply and bias stand-ins
+* Controls
 * ==============================================================================
-VVDD  vdd 0 {vdd}
-
-* VDDG: replica inverter at one eighth of a signal inverter, fed a fixed current
-IREPL  0 vddg_ref 6u
-XMRP   vcm_ref vcm_ref vddg_ref vddg_ref sg13_lv_pmos w=25u l=0.13u ng=5
-XMRN   vcm_ref vcm_ref 0        0        sg13_lv_nmos w=10u l=0.13u ng=2
-EVDDG  vddg_buf 0 vddg_ref 0 {gmon}
-RVDDG  vddg_buf vddg 1
-EVCM   vcm_buf  0 vcm_ref 0 {gmon}
-RVCM   vcm_buf  vcm 10
-
-* VGB: replica switch at 0.4 uA/um, just below conduction
-IVGB   0 vgb_ref 2u
-XMRS   vgb_ref vgb_ref vcm_buf 0 sg13_lv_nmos w=4.8u l=0.13u ng=1
-EVGB   vgb_buf 0 vgb_ref 0 1
-RVGB   vgb_buf vgb 10
-
-VPRE   pre  0 0
-VPREB  preb 0 {vdd}
+* EN rises at ten and the LO starts at trun, once the bias has settled, as
+* the sequencer would release it. d_cosim drives nothing at an operating
+* point, so static levels through kit inverters stand in for it. Their DC
+* values hold the macro in Settle for the transconductor probe below.
+Vctl   vctl 0 {vdd}
+VENS   ens  0 DC 0      PWL(0 {vdd} {ten} {vdd} {ten + 30p} 0)
+VRUNS  runs 0 DC {vdd} PWL(0 {vdd} {trun} {vdd} {trun + 30p} 0)
+XMENN  en   ens  0    0    sg13_lv_nmos w=1u l=0.13u ng=1
+XMENP  en   ens  vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+XMPREN pre  runb 0    0    sg13_lv_nmos w=1u l=0.13u ng=1
+XMPREP pre  runb vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+XMRUNN runb runs 0    0    sg13_lv_nmos w=1u l=0.13u ng=1
+XMRUNP runb runs vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
+XMLON  loen runs 0    0    sg13_lv_nmos w=1u l=0.13u ng=1
+XMLOP  loen runs vctl vctl sg13_lv_pmos w=2u l=0.13u ng=1
 
 * ==============================================================================
-* LO phases
+* Clock generator and bias
 * ==============================================================================
-* Each pulse is low for a quarter period less the gap, and a kit inverter
-* turns it into the active-high phase.
-VP1  lob1 0 PULSE({vdd} 0 {0.0*tlo} {tedge} {tedge} {tlo/4-tgap-tedge} {tlo})
-VP2  lob2 0 PULSE({vdd} 0 {0.25*tlo} {tedge} {tedge} {tlo/4-tgap-tedge} {tlo})
-VP3  lob3 0 PULSE({vdd} 0 {0.5*tlo} {tedge} {tedge} {tlo/4-tgap-tedge} {tlo})
-VP4  lob4 0 PULSE({vdd} 0 {0.75*tlo} {tedge} {tedge} {tlo/4-tgap-tedge} {tlo})
-XMD1P  lo1 lob1 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=15
-XMD1N  lo1 lob1 0   0   sg13_lv_nmos w=30u l=0.13u ng=6
-XMD2P  lo2 lob2 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=15
-XMD2N  lo2 lob2 0   0   sg13_lv_nmos w=30u l=0.13u ng=6
-XMD3P  lo3 lob3 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=15
-XMD3N  lo3 lob3 0   0   sg13_lv_nmos w=30u l=0.13u ng=6
-XMD4P  lo4 lob4 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=15
-XMD4N  lo4 lob4 0   0   sg13_lv_nmos w=30u l=0.13u ng=6
-XCwLO1 lo1 0 cparasitic c=100f
-XCwLO2 lo2 0 cparasitic c=100f
-XCwLO3 lo3 0 cparasitic c=100f
-XCwLO4 lo4 0 cparasitic c=100f
+Xclkgen vdd 0 clk2x en loen lo1 lo2 lo3 lo4 loc clkseq npf_clkgen
+Xbias   vdd 0 en pre vddg vddg vgb vgb vcm vbn pred prebd enb reps npf_bias
 
 * ==============================================================================
 * Multi-tone source
@@ -93,41 +88,83 @@ RSP   tp   in_p 50
 RSN   tn   in_n 50
 
 * ==============================================================================
-* Core and its load
+* Core and its rails
 * ==============================================================================
-XCORE  0 vddg vgb vcm pre preb in_p in_n lo1 lo2 lo3 lo4
-+      o1p o1m o2p o2m s1ip s1im s1qp s1qm s2ip s2im s2qp s2qm npf_core
-CO1P  o1p 0 0.1p
-CO1M  o1m 0 0.1p
-CO2P  o2p 0 0.1p
-CO2M  o2m 0 0.1p
+* VGM carries the transconductors' supply current.
+RGON   vddg  vddgm {ron}
+VGM    vddgm vddgc 0
+RGOFF  vddgc 0     {roff}
+RCON   vcm   vcmc  {ron}
+RCOFF  vcmc  0     {roff}
+EVGBO  vgbo  0     vgb vcm 1
+RBON   vgb   vgbc  {ron}
+RBOFF  vgbo  vgbc  {roff}
 
-* With the transconductors off, VCM and VGB drop by the trip point, so the
-* baseband rests at VSS and no junction of the unpowered inverters is forward
-* biased. The switches keep their gate overdrive. A weak pull holds that DC.
-RB1IP  s1ip vcm 10meg
-RB1IM  s1im vcm 10meg
-RB1QP  s1qp vcm 10meg
-RB1QM  s1qm vcm 10meg
-RB2IP  s2ip vcm 10meg
-RB2IM  s2im vcm 10meg
-RB2QP  s2qp vcm 10meg
-RB2QM  s2qm vcm 10meg
+XCORE  0 vddgc vgbc vcmc pred prebd enb in_p in_n lo1 lo2 lo3 lo4 loc
++      o1p o1m o2p o2m s1ip s1im s1qp s1qm s2ip s2im s2qp s2qm reps npf_core
+
+* A weak pull holds the baseband DC while the transconductors are off.
+RB1IP  s1ip vcmc 10meg
+RB1IM  s1im vcmc 10meg
+RB1QP  s1qp vcmc 10meg
+RB1QM  s1qm vcmc 10meg
+RB2IP  s2ip vcmc 10meg
+RB2IM  s2im vcmc 10meg
+RB2QP  s2qp vcmc 10meg
+RB2QM  s2qm vcmc 10meg
+
+* regulator load while the core's transconductors are off
+RLON   vddg  vddgl {roff}
+RLOFF  vddgl 0     {ron}
+ELCM   lcm   0     vcm 0 {1 - gmon}
+XGML1  vddgl 0 lcm lcm lcm lcm npf_gm
+XGML2  vddgl 0 lcm lcm lcm lcm npf_gm
+XGML3  vddgl 0 lcm lcm lcm lcm npf_gm
+XGML4  vddgl 0 lcm lcm lcm lcm npf_gm
+
+* ==============================================================================
+* Output stage and wiring
+* ==============================================================================
+Xout   vdd 0 vbn o1p o1m o2p o2m out_p out_n npf_outstage
+CLP    out_p 0 0.5p
+CLN    out_n 0 0.5p
+
+* wire loads of npf_top
+XCwlo1   lo1   0 cparasitic c=25f
+XCwlo2   lo2   0 cparasitic c=25f
+XCwlo3   lo3   0 cparasitic c=25f
+XCwlo4   lo4   0 cparasitic c=25f
+XCwloc   loc   0 cparasitic c=25f
+XCwenb   enb   0 cparasitic c=30f
+XCwo1p   o1p   0 cparasitic c=15f
+XCwo1m   o1m   0 cparasitic c=15f
+XCwo2p   o2p   0 cparasitic c=15f
+XCwo2m   o2m   0 cparasitic c=15f
+XCwinp   in_p  0 cparasitic c=20f
+XCwinn   in_n  0 cparasitic c=20f
+XCwoutp  out_p 0 cparasitic c=20f
+XCwoutn  out_n 0 cparasitic c=20f
+XCwvddg  vddgc 0 cparasitic c=30f
+XCwvcm   vcmc  0 cparasitic c=30f
+XCwvgb   vgbc  0 cparasitic c=30f
+XCwvbn   vbn   0 cparasitic c=10f
+XCwreps  reps  0 cparasitic c=30f
 
 * ==============================================================================
 * Transconductor probe
 * ==============================================================================
-* A spare npf_gm with its inputs and outputs held at VCM. Stepping the held
-* voltages at the operating point gives g_m and g_out.
-EPIP  pip  0 vcm_buf 0 1
-EPIM  pim  0 vcm_buf 0 1
+* A spare npf_gm on copies of the core's VDDG and VCM, with its inputs and
+* outputs held. Stepping the held voltages at the operating point gives g_m
+* and g_out.
+EPIP  pip  0 vcmc 0 1
+EPIM  pim  0 vcmc 0 1
 VPIP  pinp pip 0
 VPIM  pinm pim 0
-EPOP  pop  0 vcm_buf 0 1
-EPOM  pom  0 vcm_buf 0 1
+EPOP  pop  0 vcmc 0 1
+EPOM  pom  0 vcmc 0 1
 VPOP  pop  poutp 0
 VPOM  pom  poutm 0
-EVDDGP vddg_probe 0 vddg_ref 0 {gmon}
+EVDDGP vddg_probe 0 vddgc 0 1
 XGMPROBE vddg_probe 0 pinp pinm poutp poutm npf_gm
 
 * constants for the post script
@@ -139,7 +176,7 @@ RSTEP  step_node 0 1meg
 RMODE  mode_node 0 1meg
 
 .save v(tp) v(o1p) v(o1m) v(o2p) v(o2m) v(flo_node) v(step_node) v(mode_node)
-.save v(vddg) v(vcm) v(vgb) i(evddg) i(vpop) i(vpom) v(s1ip) v(s1im) v(xcore.xbank1.g1)
+.save v(vddgc) v(vcmc) v(vgbc) i(vgm) i(vpop) i(vpom) v(s1ip) v(xcore.xbank1.g1)
 
 .tran 20p {tsettle+twindow} {tsettle} 20p
 
@@ -148,17 +185,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* transconductor probe
+* transconductor probe in Settle
 alter vpip dc=1m
 alter vpim dc=-1m
 op
 let gm_ms    = 1e3*abs(i(vpop)-i(vpom))/2m
-let vddg_v   = v(vddg)
-let vcm_v    = v(vcm)
-let vgb_v    = v(vgb)
-echo "vddg_v = $&vddg_v"
-echo "vcm_v = $&vcm_v"
-echo "vgb_v = $&vgb_v"
 echo "gm_ms = $&gm_ms"
 alter vpip dc=0
 alter vpim dc=0
@@ -172,10 +203,16 @@ alter vpom dc=0
 
 * settled multi-tone transient
 run
+let vddg_v = mean(v(vddgc))
+let vcm_v  = mean(v(vcmc))
+let vgb_v  = mean(v(vgbc))
+echo "vddg_v = $&vddg_v"
+echo "vcm_v = $&vcm_v"
+echo "vgb_v = $&vgb_v"
 * time average, since the steps are not uniform
-let energy = integ(v(vddg)*i(evddg))
+let energy = integ(v(vddgc)*i(vgm))
 let last = length(energy) - 1
-let pgm_mw = -1e3*energy[last]/(time[last] - time[0])
+let pgm_mw = 1e3*energy[last]/(time[last] - time[0])
 echo "gm_power_mw = $&pgm_mw"
 let vbb = mean(v(s1ip))
 echo "baseband_dc_v = $&vbb"

@@ -1,9 +1,10 @@
 * ==============================================================================
-* function.sp      wake-up, selectivity and switch stress over three bursts
+* function.sp      wake-up, selectivity and switch stress over four bursts
 * ==============================================================================
-* The first burst is cut in Settle. The second wakes with the real counts
-* and carries the figures, then ends from Ready. The third wakes again, so
-* the switch stress is seen through a power-down from Ready and a wake.
+* The first burst is cut in Settle and the second inside Filter settling.
+* The third wakes 5 ns later with the real counts, carries the figures and
+* ends from Ready. The fourth wakes 5 ns after that, so both short
+* power-downs and both wakes are seen by the stress and wake figures.
 
 .param flo      = 8e8
 .param inband   = -10e6
@@ -11,12 +12,17 @@
 .param twin     = 100n
 .param n_settle = 16
 .param n_ready  = 24
-.param tcut0    = 20n
-.param tcut1    = 60n
-.param ten      = 100n
+.param tgap     = 5n
+.param tcut0    = 10n
+.param tcut1    = 40n
+.param tcut2    = {tcut1 + tgap}
+* Settle takes 18 CLKSEQ periods with the synchroniser, so this cut falls
+* about 60 ns into Filter settling
+.param tcut3    = {tcut2 + 72/flo + 60n}
+.param ten      = {tcut3 + tgap}
 .param tfinal   = {ten + 420n}
-.param tagain   = {tfinal + 100n}
-.param tstop    = {tagain + 150n}
+.param tagain   = {tfinal + tgap}
+.param tstop    = {tagain + 330n}
 .param tone_emf = 8.944272e-03
 
 .csparam flo     = {flo}
@@ -25,6 +31,8 @@
 .csparam twin    = {twin}
 .csparam ten     = {ten}
 .csparam tfinal  = {tfinal}
+.csparam tagain  = {tagain}
+.csparam tstop   = {tstop}
 
 .include ../cells/npf_top.spice
 .include clock.inc
@@ -36,6 +44,7 @@
 
 Vdd      vdd      0        {vdd}
 Vreq     en_req   0        PWL(0 0 {tcut0} 0 {tcut0 + 30p} {vdd} {tcut1} {vdd} {tcut1 + 30p} 0
++                              {tcut2} 0 {tcut2 + 30p} {vdd} {tcut3} {vdd} {tcut3 + 30p} 0
 +                              {ten} 0 {ten + 30p} {vdd} {tfinal} {vdd} {tfinal + 30p} 0
 +                              {tagain} 0 {tagain + 30p} {vdd})
 
@@ -58,6 +67,7 @@ Cln      out_n    0        0.5p
 * ------------------------------------------------------------------------------
 
 .save v(out_p) v(out_n) v(emf_d) v(xdut.xcore.xbank1.g1) v(xdut.xcore.xbank1.xp) v(xdut.s1ip)
++     v(xdut.vgb) v(loen) v(en)
 .tran 10p {tstop} 0 {1/(32*flo)}
 
 .control
@@ -66,8 +76,8 @@ set wr_vecnames
 run
 let vgs_sw = v(xdut.xcore.xbank1.g1) - v(xdut.xcore.xbank1.xp)
 let vgd_sw = v(xdut.xcore.xbank1.g1) - v(xdut.s1ip)
-wrdata function.dat v(out_p) v(out_n) v(emf_d) vgs_sw vgd_sw
-echo "flo $&flo inband $&inband blocker $&blocker twin $&twin ten $&ten tfinal $&tfinal" > function_plan.txt
+wrdata function.dat v(out_p) v(out_n) v(emf_d) vgs_sw vgd_sw v(xdut.vgb) v(loen) v(en)
+echo "flo $&flo inband $&inband blocker $&blocker twin $&twin ten $&ten tfinal $&tfinal tagain $&tagain tstop $&tstop" > function_plan.txt
 .endc
 
 .end

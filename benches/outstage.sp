@@ -4,6 +4,7 @@
 
 .include ../cells/npf_outstage.spice
 .include ../cells/npf_bias.spice
+.include ../cells/npf_core.spice
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -13,9 +14,14 @@ VBS   vbs  0 {vdd}
 VEN   en   0 {vdd}
 VPRE  pre  0 0
 
-* The bias block has its own supply, so I(VDD) is the stage alone.
-XBIAS vbs 0 en pre vddg vgb vcm vbn pred prebd npf_bias
-XVDDG vddg 0 cap_cmim w=100u l=100u
+* The bias block has its own supply, so I(VDD) is the stage alone. The core
+* carries the VDDG replica and loads the rails, with its LO lines resting high
+* and its outputs apart from the stage's inputs.
+XBIAS vbs 0 en pre vddg vddg vgb vgb vcm vbn pred prebd enb reps npf_bias
+XCORE 0 vddg vgb vcm pred prebd enb cinp cinm vbs vbs vbs vbs 0
++     c1p c1m c2p c2m s1ip s1im s1qp s1qm s2ip s2im s2qp s2qm reps npf_core
+RCINP cinp 0 50
+RCINM cinm 0 50
 
 * ------------------------------------------------------------------------------
 * Drive

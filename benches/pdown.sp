@@ -2,15 +2,19 @@
 * pdown.sp      power-down current after an active burst
 * ==============================================================================
 * The macro wakes, runs its LO, and is put down from Ready while CLK2X keeps
-* running. The current is averaged once the rails have discharged.
+* running. The current is averaged once the rails have discharged, which
+* takes about 275 ns at ff_hot.
 
 .param flo      = 8e8
 .param ten      = 5n
 .param n_settle = {ceil(85e-9*flo/4)}
 .param n_ready  = 4
-.param toff     = 200n
-.param tpd0     = 500n
-.param tstop    = 700n
+.param toff     = 140n
+.param tpd0     = {toff + 275n}
+.param tstop    = {toff + 350n}
+
+.csparam tpd0   = {tpd0}
+.csparam tstop  = {tstop}
 
 .include ../cells/npf_top.spice
 .include clock.inc
@@ -33,7 +37,7 @@ Cln      out_n    0        0.5p
 
 .control
 run
-meas tran pd_avg avg i(vdd) from=500n to=700n
+meas tran pd_avg avg i(vdd) from=$&tpd0 to=$&tstop
 let pd_ua = -pd_avg*1e6
 echo "pd_ua = $&pd_ua"
 .endc

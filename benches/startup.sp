@@ -10,7 +10,7 @@
 .param ten      = 10n
 .param n_settle = 63
 .param n_ready  = 1
-.param tstop    = 300n
+.param tstop    = 220n
 
 .csparam ten    = {ten}
 

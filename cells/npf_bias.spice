@@ -1,12 +1,12 @@
 * ==== npf_bias.spice      bias, regulator and precharge drive ====
 
-.subckt npf_bias VDD VSS EN PRE VDDG VGB VCM VBN PRED PREBD
+.subckt npf_bias VDD VSS EN PRE VDDG VDDGS VGB VGBS VCM VBN PRED PREBD ENB REPS
 
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
-XMENP  ENB   EN    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives 20 clamp gates
-XMENN  ENB   EN    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMENP  ENB   EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1  $ 15 clamps here and 8 gate clamps in the core
+XMENN  ENB   EN    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Start-up boost
@@ -29,12 +29,12 @@ XMBD8  BOOST BOOSTB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Constant-gm core on rppd
 * ------------------------------------------------------------------------------
 * About 7.6 uA a branch at tt. The current follows T/R, which holds the
-* weak-inversion g_m of the replica inverter below.
+* weak-inversion g_m of the replica inverter in npf_core.
 XMC1   NGATE NGATE VSS   VSS  sg13_lv_nmos w=4u   l=1u    ng=1
 XMC2   PGATE NGATE KSRC  VSS  sg13_lv_nmos w=16u  l=1u    ng=4  $ K = 4
 XRC    KSRC  VSS   VSS        rppd         w=1u   l=44u
-XMC3   NGATE PGATE VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=4
-XMC4   PGATE PGATE VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=4
+XMC3   NGATE PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2  $ short, so PGATE stays light with 19 gates
+XMC4   PGATE PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
 
 * start-up, pulls PGATE down until the core carries current
 XMS1   PGATE START VSS   VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1
@@ -52,20 +52,34 @@ XCwPG  PGATE VSS   cparasitic c=20f
 * ------------------------------------------------------------------------------
 * VDDG reference
 * ------------------------------------------------------------------------------
-* One eighth of a transconductor signal inverter, same fingers, fed with the
-* core current. Its supply REPS is the VDDG that gives the target g_m.
-XMR1   REPS  PGATE VDD   VDD  sg13_lv_pmos w=16u  l=1u    ng=4
-XMR2   REPO  REPO  VSS   VSS  sg13_lv_nmos w=10u  l=0.13u ng=2
-XMR3   REPO  REPO  REPS  REPS sg13_lv_pmos w=25u  l=0.13u ng=5
-XMD3   REPS  ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMD4   REPO  ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The replica inverter is in npf_core, at the centroid of the
+* transconductors, and is fed through REPS. Each of its sixteen units takes
+* one copy of the core current, so it runs at the transconductors' current
+* density. Its supply is the VDDG that gives the target g_m.
+XMR01  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2  $ copies of XMC4
+XMR02  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR03  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR04  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR05  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR06  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR07  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR08  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR09  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR10  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR11  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR12  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR13  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR14  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR15  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMR16  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+XMD3   REPS  ENB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * VDDG regulator
 * ------------------------------------------------------------------------------
 * Symmetrical OTA, so the pass gate can swing close to VSS at ss_cold.
-* VLOOP breaks the feedback for the loop-gain run and is 0 V otherwise.
-VLOOP  VDDG  FB    0
+* VDDGS is the feedback input, joined to VDDG by the macro and opened by the
+* loop-gain benches.
 XMA0   ATAIL NGATE VSS   VSS  sg13_lv_nmos w=16u  l=1u    ng=4  $ 30 uA
 XMA9   ATAIL NGATE ABST  VSS  sg13_lv_nmos w=12u  l=0.5u  ng=2  $ short, to keep NGATE light
 XMA10  ABST  BOOST VSS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
@@ -73,7 +87,7 @@ XMA10  ABST  BOOST VSS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
 * The pair and the loads run in weak inversion. The input common mode is up
 * to 0.97 V at ss_cold, and the pair's drains must stay in saturation.
 XMA1   A1    REPS  ATAIL VSS  sg13_lv_nmos w=32u  l=0.5u  ng=8
-XMA2   A2    FB    ATAIL VSS  sg13_lv_nmos w=32u  l=0.5u  ng=8
+XMA2   A2    VDDGS ATAIL VSS  sg13_lv_nmos w=32u  l=0.5u  ng=8
 XMA3   A1    A1    VDD   VDD  sg13_lv_pmos w=32u  l=1u    ng=8
 XMA4   A2    A2    VDD   VDD  sg13_lv_pmos w=32u  l=1u    ng=8
 XMA5   A5    A1    VDD   VDD  sg13_lv_pmos w=32u  l=1u    ng=8
@@ -106,19 +120,27 @@ XMD8   VCM   ENB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * VGB reference and buffer
 * ------------------------------------------------------------------------------
-* Replica switch at about 0.1 uA/um, some 60 mV below its threshold.
-XMG1   GREF  PGATE VDD   VDD  sg13_lv_pmos w=4u   l=1u    ng=1  $ 1.9 uA
-XMG2   GREF  GREF  VCM   VSS  sg13_lv_nmos w=20u  l=0.13u ng=4  $ switch type, 5 um fingers
+* Replica switch at about 0.1 uA/um, some 60 mV below its threshold. Its
+* source sits 0.13 V under VCM at tt, so VGB lies some 0.2 V below the
+* switch threshold and the switches start to conduct near the middle of the
+* gate swing. XMG3 takes the core current, three quarters of it through
+* XRGS, so the drop follows T, as the subthreshold slope does.
+XMG1   GREF  PGATE VDD   VDD  sg13_lv_pmos w=2u   l=0.5u  ng=1  $ 1.9 uA
+XMG2   GREF  GREF  GSRC  VSS  sg13_lv_nmos w=20u  l=0.13u ng=4  $ switch type, 5 um fingers
+XRGS   VCM   GSRC  VSS        rppd         w=0.5u l=48u        $ 24.6 kohm
+XMG3   GSRC  NGATE VSS   VSS  sg13_lv_nmos w=4u   l=1u    ng=1  $ copy of XMC1, 7.6 uA
 XMD9   GREF  ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* Follower with a 10:1 output mirror, so it can source the 18 pF of gate
-* coupling behind R_g at start-up. Its only load is capacitive. At ss_cold
-* the output stops some 15 mV short of GREF, 0.17 V below VDD.
+* Follower with a 10:1 output mirror, so it can source the gate coupling
+* behind R_g at start-up. VGBS is the feedback input, joined to VGB by the
+* macro. The load is capacitive below about 15 MHz and R_g / 8 in parallel
+* with the compensation resistor above. VGB sits 0.26 V below VDD at
+* ss_cold, which leaves the output pMOS its headroom.
 XMB0   BTAIL NGATE VSS   VSS  sg13_lv_nmos w=12u  l=1u    ng=3  $ 23 uA
 XMB9   BTAIL NGATE BBST  VSS  sg13_lv_nmos w=18u  l=0.5u  ng=3
 XMB10  BBST  BOOST VSS   VSS  sg13_lv_nmos w=4u   l=0.13u ng=1
 
-XMB1   B1    VGB   BTAIL VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
+XMB1   B1    VGBS  BTAIL VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
 XMB2   B2    GREF  BTAIL VSS  sg13_lv_nmos w=16u  l=0.5u  ng=4
 XMB3   B1    B1    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
 XMB4   B2    B2    VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2

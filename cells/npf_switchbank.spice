@@ -1,6 +1,6 @@
 * ==== npf_switchbank.spice      4-path switch bank with series capacitors ====
 
-.subckt npf_switchbank VSS VGB VCM PRE PREB IN_P IN_N LO1 LO2 LO3 LO4 IP IM QP QM OP OM
+.subckt npf_switchbank VSS VGB VCM PRE PREB ENB IN_P IN_N LO1 LO2 LO3 LO4 IP IM QP QM OP OM
 
 * ------------------------------------------------------------------------------
 * Series capacitors
@@ -12,28 +12,46 @@ XCSN  IN_N XN  cap_cmim w=25.8u l=25.8u
 * Gate coupling
 * ------------------------------------------------------------------------------
 * The LO reaches each gate through C_c and rests at VGB through R_g.
-* R_g (C_c + C_g) is about 11 ns, short enough to settle within the wake-up.
-XCC1  LO1  G1  cap_cmim w=36.5u l=36.5u         $ C_c 2 pF, coupling about 0.85
+* R_g (C_c + C_g) is 8 to 11 ns over the corners, short enough to settle
+* within the wake-up. npf_core copies it in the gate charge compensation.
+XCC1  LO1  G1  cap_cmim w=36.5u l=36.5u         $ C_c 2 pF, coupling about 0.93
 XCC2  LO2  G2  cap_cmim w=36.5u l=36.5u
 XCC3  LO3  G3  cap_cmim w=36.5u l=36.5u
 XCC4  LO4  G4  cap_cmim w=36.5u l=36.5u
-XRG1  G1   VGB VSS rppd w=1u l=17u               $ R_g about 4.5 kohm
-XRG2  G2   VGB VSS rppd w=1u l=17u
-XRG3  G3   VGB VSS rppd w=1u l=17u
-XRG4  G4   VGB VSS rppd w=1u l=17u
+XRG1A G1   GM1 VSS rppd w=1u l=8.5u              $ R_g about 4.5 kohm in two halves
+XRG1B GM1  VGB VSS rppd w=1u l=8.5u
+XRG2A G2   GM2 VSS rppd w=1u l=8.5u
+XRG2B GM2  VGB VSS rppd w=1u l=8.5u
+XRG3A G3   GM3 VSS rppd w=1u l=8.5u
+XRG3B GM3  VGB VSS rppd w=1u l=8.5u
+XRG4A G4   GM4 VSS rppd w=1u l=8.5u
+XRG4B GM4  VGB VSS rppd w=1u l=8.5u
+
+* Gate clamps
+* ENB empties the gates within about 6 ns of EN falling, so a quick
+* re-enable starts them from VSS and the rising LO lines cannot lift VGB
+* above VDD. Each clamp sits at the middle of R_g, where the LO swing is
+* halved: a clamp on the gate itself would hold up to 1.8 V from gate to
+* drain while the LO runs at ss, -40 C, 1.32 V, and would conduct
+* backwards at the first LO falls after rest, when the gate dips to
+* -0.8 V at ff_hot.
+XMCL1  GM1 ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMCL2  GM2 ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMCL3  GM3 ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMCL4  GM4 ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Input switches
 * ------------------------------------------------------------------------------
-* 48 um gives 15 ohm at ss_cold with the gate 1.22 V above the channel.
-XMI1P  XP  G1  IP  VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XMI1N  XN  G1  IM  VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XMI2P  XP  G2  QP  VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XMI2N  XN  G2  QM  VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XMI3P  XP  G3  IM  VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XMI3N  XN  G3  IP  VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XMI4P  XP  G4  QM  VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XMI4N  XN  G4  QP  VSS sg13_lv_nmos w=48u l=0.13u ng=12
+* 64 um gives 15 ohm at ss_cold with VGB 0.2 V below the switch threshold.
+XMI1P  XP  G1  IP  VSS sg13_lv_nmos w=64u l=0.13u ng=16
+XMI1N  XN  G1  IM  VSS sg13_lv_nmos w=64u l=0.13u ng=16
+XMI2P  XP  G2  QP  VSS sg13_lv_nmos w=64u l=0.13u ng=16
+XMI2N  XN  G2  QM  VSS sg13_lv_nmos w=64u l=0.13u ng=16
+XMI3P  XP  G3  IM  VSS sg13_lv_nmos w=64u l=0.13u ng=16
+XMI3N  XN  G3  IP  VSS sg13_lv_nmos w=64u l=0.13u ng=16
+XMI4P  XP  G4  QM  VSS sg13_lv_nmos w=64u l=0.13u ng=16
+XMI4N  XN  G4  QP  VSS sg13_lv_nmos w=64u l=0.13u ng=16
 
 * ------------------------------------------------------------------------------
 * Output switches

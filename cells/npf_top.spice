@@ -9,10 +9,10 @@
 
 .subckt npf_top VDD VSS IN_P IN_N OUT_P OUT_N CLK2X EN PRE LOEN CLKSEQ
 
-Xclkgen  VDD VSS CLK2X EN LOEN LO1 LO2 LO3 LO4 CLKSEQ npf_clkgen
-Xbias    VDD VSS EN PRE VDDG VGB VCM VBN PRED PREBD npf_bias
-Xcore    VSS VDDG VGB VCM PRED PREBD IN_P IN_N LO1 LO2 LO3 LO4 O1P O1M O2P O2M
-+        S1IP S1IM S1QP S1QM S2IP S2IM S2QP S2QM npf_core
+Xclkgen  VDD VSS CLK2X EN LOEN LO1 LO2 LO3 LO4 LOC CLKSEQ npf_clkgen
+Xbias    VDD VSS EN PRE VDDG VDDG VGB VGB VCM VBN PRED PREBD ENB REPS npf_bias
+Xcore    VSS VDDG VGB VCM PRED PREBD ENB IN_P IN_N LO1 LO2 LO3 LO4 LOC
++        O1P O1M O2P O2M S1IP S1IM S1QP S1QM S2IP S2IM S2QP S2QM REPS npf_core
 Xout     VDD VSS VBN O1P O1M O2P O2M OUT_P OUT_N npf_outstage
 
 * wire loads between blocks
@@ -21,6 +21,9 @@ XCwlo1   LO1   VSS cparasitic c=25f
 XCwlo2   LO2   VSS cparasitic c=25f
 XCwlo3   LO3   VSS cparasitic c=25f
 XCwlo4   LO4   VSS cparasitic c=25f
+XCwloc   LOC   VSS cparasitic c=25f
+* gate clamp enable across both banks
+XCwenb   ENB   VSS cparasitic c=30f
 * read-back lines to the output stage, about 100 um each
 XCwo1p   O1P   VSS cparasitic c=15f
 XCwo1m   O1M   VSS cparasitic c=15f
@@ -36,5 +39,6 @@ XCwvddg  VDDG  VSS cparasitic c=30f
 XCwvcm   VCM   VSS cparasitic c=30f
 XCwvgb   VGB   VSS cparasitic c=30f
 XCwvbn   VBN   VSS cparasitic c=10f
+XCwreps  REPS  VSS cparasitic c=30f
 
 .ends npf_top

@@ -68,6 +68,31 @@ figures are schematic figures from the bench named in the entry.
    phase. A 10 um pull-up and an 8 um clock nMOS fixed the clock's duty at
    1 GHz, but 1.2 GHz still failed in the variant tried.
 
+1.10 Non-overlapping pair fed from buffered phases
+   The first non-overlapping pair at 2 fLO fed each gate from the other
+   phase's buffered output, which made a loop of about six stages, and pb
+   collapsed at tt. Each gate of the cross-coupled pair now feeds back from
+   the other gate's own output.
+
+1.11 Unequal phase widths from clock skew
+   One inverter of skew between ck and ckb made pa 47 ps wider than pb at
+   tt, and an always-on pass gate meant to pull the edges together was too
+   weak at ss_cold. ck now takes one inverter and ckb two, with a
+   cross-coupled pair between them, which gave 210 and 213 ps at tt.
+
+1.12 Latch lost new data at ss_cold
+   The hold loop of a latch ran through two inverters and closed before
+   they had settled, so new data was lost at ss_cold. The keeper now comes
+   from the first inverter, and keepers of 0.3u/0.5u, which beat a 1u pass
+   gate at ss_cold, became 0.3u/1u.
+
+1.13 Gap against pulse survival
+   Skewing the driver chain toward a fast falling edge took the least gap
+   at the conduction level from -32 to +42 ps at tt, but killed pulses of
+   about 180 ps at ss_cold (bench clkgen, 1 GHz). The chain is kept
+   balanced, and the gap must come from the non-overlapping pair, whose
+   delay grows at the slow corner with everything else.
+
 2 Filter core
 ==============================================================================
 
@@ -87,6 +112,16 @@ figures are schematic figures from the bench named in the entry.
 2.3 Supply power from a plain mean
    The transconductor power was a plain mean over uneven time steps and
    read 0.72 to 0.87 mW depending on the run. It is now a time integral.
+
+2.4 Core bench on stand-in sources
+   The core benches took VDDG, VCM and VGB from E sources at other
+   currents than npf_bias, and an ideal LO with 40 ps gaps, so their
+   figures could not feed the model. One deck (bench core, parameter gmon
+   for the transconductors on or off) now drives the core from npf_bias
+   and npf_clkgen and loads it with npf_outstage. At tt, 800 MHz, with the
+   transconductors on, section 1 is centred 3.9 MHz above fLO and section 2
+   15.8 MHz below it, with half-widths of 10.4 and 11.2 MHz. With them off,
+   both sit 5.2 MHz below fLO with a 9.3 MHz half-width.
 
 3 Bias generator
 ==============================================================================
@@ -124,6 +159,51 @@ figures are schematic figures from the bench named in the entry.
    With no transconductor on VDDG the phase margin falls to 5 to 12 deg.
    The four transconductor cells are wired straight to VDDG inside the
    macro, so the loop always carries them, and the cell says so.
+
+3.7 Gate bias lost at every LOEN
+   With the drivers resting high in Settle, the mean of the four LO lines
+   falls by three quarters of VDD when the LO starts, and about 13 pC left
+   VGB through the gate resistors within some 10 ns. VGB fell from 0.72 V
+   to -0.02 V at tt and needed 64 ns to recover, and at ss_cold it never
+   did. A charge-matched network now returns that charge: LOC, a buffered
+   copy of the drivers' release, steps the other way through 12 pF and
+   0.67 kohm into VGB, whose time constant with the LOC driver matches a
+   gate network's (9.5 ns at tt, measured on one network alone). VGB now
+   moves by 50 mV or less at LOEN at tt, ff_hot and the ss, -40 C, 1.32 V
+   crossing, and by 73 mV at ss_cold with a stand-in clock (schematic,
+   short wake decks of the macro at 800 MHz).
+
+3.8 Replica shift from a difference of currents
+   The first attempt to move VGB 0.2 V lower put a resistor between the
+   replica's gate and its reference, fed from the difference of two mirror
+   currents. The replica's current became small and sensitive at ss_cold,
+   and VGB crept up to 0.65 V over 200 ns. The drop now sits at the
+   replica's source, below VCM, carried by a copy of the core current, so
+   the replica current is unchanged and it follows temperature as the
+   subthreshold slope does.
+
+3.9 Gate clamps conduct backwards
+   Each switch gate is clamped to VSS by a 1 um nMOS while EN is low. At
+   the first LO fall after rest the gate swings to -0.80 V at ff_hot, so
+   the clamp's drain junction and channel conduct backwards (about 220 uA
+   at -0.77 V) and lift VGB by up to 44 mV for a few ns. This is accepted.
+   A longer clamp gate conducts more in this kit, and a 0.5 um clamp would
+   halve the current at twice the time constant.
+
+3.10 VGB start-up slower
+   The compensation network and the lower replica level make VGB the last
+   bias to settle: 79 ns at tt and 104 ns at ss_cold (bench startup),
+   against 56 and 76 ns before, inside the 150 ns row.
+
+3.11 Replica mirror copies slowed start-up
+   The VDDG replica is now 16 separate units of one eighth of a signal
+   inverter, each fed by its own mirror copy, so each unit draws its own
+   mismatch. Sixteen copies of the L = 1 um mirror put about 300 um2 of gate
+   on PGATE, and the bias bench's start-up went from 76 to 131 ns at tt,
+   because the constant-gm core overshoots and then settles slowly through
+   that capacitance. The core's mirrors and the copies are now L = 0.5 um
+   at the same W/L, which gave 82 ns at tt and 94 ns at ss_cold (bench
+   bias) for a 0.2 point rise in the core current's sigma.
 
 4 Output stage
 ==============================================================================
@@ -165,6 +245,55 @@ figures are schematic figures from the bench named in the entry.
    both tones sit on its slope. The gain is read at fLO from a cubic spline
    through the tone gains, within 0.2 dB on the 3.33 MHz grid.
 
+5.5 Wake-up read late, and early on an overshoot
+   The 200 ns Hann window stamped at its centre read 16 to 44 ns late on
+   exponential rises and about 31 ns early on a rise with 1.6 dB of
+   overshoot (synthetic records with known answers). A short window alone
+   did not serve: the output holds the in-band tone's image 20 MHz away at
+   -26 dB (0.30 mV against 6.0 mV in the landed function run at tt), which
+   a 12.5 ns window passed as 0.4 dB of ripple, and a 50 ns rectangle that
+   nulls it read 15 to 30 ns early on the overshoots. The gain is now read
+   from Hann-weighted least-squares fits over sliding 40 ns spans, with the
+   tone's amplitude constant, linear and quadratic about the span's centre
+   and the image and blocker as constant neighbours. The span and order were
+   chosen on the synthetic cases of tests/test_function.py and that one
+   record: exponential rises, overshoots and ramps read 0.7 to 1.3 ns late,
+   and the landed tt record read 159 ns against 188 ns from the old window.
+   A component on fLO, 10 MHz from the tone, is not fitted; one above about
+   a third of the signal is refused as unsettled, which stays listed as a
+   miss. The same run's fLO bin held 0.2 uV.
+
+5.6 Measurement inputs cut short
+   A function record that ended before the deck's stop time passed, and
+   the switch stress then missed the last burst. A plan file cut inside a
+   number could still parse (6.25e-0 reads as 6.25). The record must now
+   reach the plan's tstop, and a plan file must end with the newline that
+   the deck's echo writes.
+
+5.7 Window past the record's end at some fLO
+   The deck prints tstart to six digits, which can round it up by up to
+   0.49 ps, and the response window then ended past the record at 21 of
+   121 fLO values between 600 MHz and 1 GHz on the 3.33 MHz grid. The
+   window check allows half a unit of the sixth digit of its start
+   (tests/test_resp.py at 680 MHz).
+
+5.8 trtol had no effect
+   ngspice sets trtol to 1, whatever the options say, in any deck that
+   holds an XSPICE A device, here the sequencer's bridges; the run log
+   says "Reducing trtol to 1". That doubled the time points of every
+   whole-circuit run (one adc_bridge on CLKSEQ alone took 40 ns of Settle
+   from 3,645 to 7,226 accepted points). The option xtrtol=3 sets it back
+   to 3, and with method=trap the 1 GHz response runs in 381 CPU-s instead
+   of 717 (0.81 against 1.52 CPU-s per simulated ns), every tone within
+   0.08 dB of a run at a fixed 1 ps step with reltol of 1e-4 (2,477 CPU-s).
+   At xtrtol=7 with trap the tones at +/-150 MHz moved by up to 1.8 dB.
+
+5.9 Breakpoint-free bench clock
+   A bench clock made from a tanh of a sine, into the same kit inverter,
+   moved the CLK2X edges by about 2 ps, the band edge by 0.13 MHz and the
+   tones by 0.13 to 0.16 dB against the 1 ps reference, past the 0.1 dB
+   allowed in band. The bench keeps the pulse source.
+
 6 Whole macro at the corners
 ==============================================================================
 
@@ -183,3 +312,15 @@ figures are schematic figures from the bench named in the entry.
    current for some 20 ns after LOEN (a larger output stage or a boost
    timed on LOEN), and the clock generator must be run at ss_cold. The rows
    that fail at ss_cold stand in signoff/pending.
+
+6.2 LO2 missing at ss_cold
+   A diagnostic run of the landed macro at ss_cold, 800 MHz (LO and
+   retiming nodes saved) showed ea, eb and rb released normally after
+   LOEN, and the decoder p2b pulsing every period, but LO2 peaked at
+   0.13 V. The slave output sq rose 95 ps and fell 27 ps later than
+   quadrature with mq, so the mq and sq window that decodes LO2 was about
+   200 ps at the NAND output, against about 400 ps for LO1. The four
+   stages from decoder to LO line need more than about 250 ps of input
+   pulse at ss_cold, so LO2's pulse died in the driver while LO1 and LO4
+   ran. The divider is too slow there, the same cause as its failure at
+   1 GHz. In the same run VGB fell from 0.90 V to 0.01 V at LOEN.

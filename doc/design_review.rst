@@ -6,8 +6,12 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, working concrete cases by hand. A second set of
 cases (R11, R12) came from a later reading of the plan. The changes made for
 them, with the block levels of the first cut, were reviewed again in the same
-way (R13 to R18). Each finding below gives the failing case, its severity,
-the fix or the reason for none, and the run or test that covers it.
+way (R13 to R18). The first landing was then reviewed from its circuits and
+held-out runs (R19 to R31), and the changes made for those findings were
+reviewed once more from the specification and a description of the changed
+plan alone, by hand calculation (R32 to R39). Each finding below gives the
+failing case, its severity, the fix or the reason for none, and the run or
+test that covers it.
 
 1 Findings
 ==============================================================================
@@ -153,6 +157,164 @@ figure; none comes from the model or an extracted layout yet.
      - Gain read at fLO from a cubic spline through the tone gains, within
        0.2 dB on the 3.33 MHz grid.
      - tests/test_resp.py (shifted passband case).
+   * - R19
+     - VGB collapses at every LOEN: the drivers leave their Settle level
+       and about 13 pC leaves VGB through the gate resistors (0.72 V to
+       -0.02 V at tt, 64 ns to recover; no recovery at ss_cold, where the
+       filter lost its gain).
+     - blocks rows
+     - Charge-matched compensation: LOC, a buffer of the drivers' release,
+       steps the other way through 12 pF and 0.67 kohm into VGB, with the
+       time constant of a gate network. Running the LO through Settle was
+       dropped (it only moves the charge earlier, R27), and so was a
+       one-high, three-low rest pattern (gate stress, R26).
+     - bench function prints vgb_dip_v and vgb_recovery_ns at every
+       corner (ss_cold: 67 mV, 3.9 ns); rows gain_800, wake_800 at ss_cold.
+   * - R20
+     - The divider does not divide at 1 GHz at ss_cold: the slave's storage
+       node takes about 600 ps against a 200 ps master window.
+     - blocks rows
+     - New clock generator: a non-overlapping NAND pair at 2 fLO clocks the
+       master and slave latches, with keepers from the first inverter.
+     - bench clkgen prints fmax_ghz at every corner and at the crossings.
+   * - R21
+     - The LOEN retiming clear is incomplete: EN low forces only each
+       master's set state, so with the divider parked with sq high the
+       drivers ran for about one LO period at the next EN.
+     - blocks a row
+     - Every retiming stage is cleared by EN low to its Settle level, and
+       rb is NAND(EN, release), so LOC is high in power-down.
+     - bench clkgen prints early_pulses over bursts started from both
+       parked divider states.
+   * - R22
+     - Block benches used ideal stand-ins (VGB and VCM from sources, E
+       sources for VDDG, an ideal LO with 40 ps gaps).
+     - measurement
+     - The clkgen bench carries the real core and bias block; the core
+       bench (one deck, parameter gmon) runs from npf_bias and npf_clkgen
+       into npf_outstage.
+     - benches clkgen and core.
+   * - R23
+     - The VDDG replica (1/8 of a signal inverter) sets the current of all
+       four transconductors; about 5% sigma of f_b at 85 C.
+     - margin
+     - 16 separate units of the transconductor's own finger, moved into the
+       core to sit at the centroid of the transconductors. Fixed-seed
+       operating points at ff_hot (24 seeds): transconductor current sigma
+       5.2% before, 3.6% after; the replica's share 3.8% before, 1.2% after.
+     - the project row of ripple_400 in mismatch at ff_hot is pending.
+   * - R24
+     - wake_ns read 16 to 44 ns late on exponential rises and 31 ns early on
+       an overshoot (200 ns window stamped at its centre).
+     - measurement
+     - Hann-weighted fits over 40 ns spans with the tone's image and the
+       blocker as neighbours (design notes, section 5.5).
+     - tests/test_function.py, exponential and overshoot cases, within 5 ns
+       and never early.
+   * - R25
+     - Gate stress at the ss, -40 C, 1.32 V crossing: about 1.44 V with the
+       bias block's VGB, over the 1.4 V row.
+     - reliability
+     - VGB moved about 0.2 V below the switch threshold, switches widened
+       to 64 um.
+     - project row switch_stress_hv (ss_cold at 1.32 V) on bench clkgen.
+   * - R26
+     - A rest pattern with one phase high and three low overshoots the
+       running gate level by a quarter of the swing (1.72 V at the 1.32 V
+       crossing).
+     - reliability
+     - Not used.
+     - none needed.
+   * - R27
+     - Running the LO through Settle moves the same 13 pC earlier; the wake
+       becomes 233 to 300 ns at ss_cold.
+     - blocks a row
+     - Not used; compensation instead (R19).
+     - none needed.
+   * - R28
+     - The sequencer cannot count a minimum power-down time (CLKSEQ stops
+       with EN); a 5 ns gap left the gates near 0.63 V and lifted VGB to
+       1.53 V at the next EN.
+     - reliability
+     - A clamp at the middle of each gate's R_g to VSS while EN is low
+       (about 6 ns), and LOC falls at EN to return the gates' charge.
+     - bench function wakes 5 ns after a cut in Filter settling and 5 ns
+       after a power-down from Ready; row switch_stress covers both.
+   * - R29
+     - Even-order products at 2 fLO about 17 dB under the in-band tones in
+       the differential output.
+     - measurement
+     - Caused by the overlapping, unequal phases: with the non-overlapping
+       clock they fell to -62 dBc at ss_cold (3 fLO stays near -15 dBc,
+       as the four-step read-back gives).
+     - bench resp prints hd2_dbc and hd3_dbc.
+   * - R30
+     - A half-swing gap is no gap at the conduction level, where adjacent
+       edges use 0.4 of the edge time.
+     - blocks a row
+     - The gap is measured at VGB + 50 mV on the real gate nodes, and VGB
+       sits 0.2 V lower, near the middle of the swing.
+     - project row clkgen_gap on bench clkgen at 400 MHz and 1 GHz.
+   * - R31
+     - The CI budget cannot be met by device count and windows alone; the
+       locked rows force about 420 CPU-minutes at the landed speed.
+     - CI
+     - xtrtol=3 with method=trap (design notes, section 5.8), then shorter
+       pdown and startup decks.
+     - the CPU sum printed at the end of the CI run.
+   * - R32
+     - A clamp on the gate node itself holds 1.5 V (tt) to 1.8 V (ss, -40 C,
+       1.32 V) from gate to drain while the LO runs, over the 1.4 V row.
+     - reliability
+     - The clamp moved to the middle of R_g, where the swing is halved
+       (about 1.27 V at the crossing).
+     - review arithmetic; the switch itself is held by switch_stress.
+   * - R33
+     - At the first LO fall after rest the gate dips to -0.80 V at ff_hot,
+       and a clamp on the gate conducts backwards, about 2.6 pC that LOC
+       does not return.
+     - margin
+     - The mid-R_g clamp sees about half the dip.
+     - bench function prints vgb_max_v and vgb_dip_v.
+   * - R34
+     - If the cleared retiming levels put LOC low in power-down, EN would
+       push 21 pC into VGB.
+     - margin
+     - Held: rb is NAND(EN, release), so LOC is high in power-down and
+       falls with EN.
+     - bench function, vgb_max_v.
+   * - R35
+     - At ss_cold the bias settles in about 100 ns, after LOEN (90 ns with
+       n_settle of 16 at 800 MHz).
+     - margin
+     - Kept: the wake at ss_cold reads 140 ns with n_settle of 16 (bench
+       function), so the late bias costs no row.
+     - row wake_800 at ss_cold.
+   * - R36
+     - The wake fit leaves the fLO line out; a line above about 1.5% of the
+       tone is refused, and 10 to 20% could be misread.
+     - measurement
+     - The function bench prints flo_line_dbc with the wake (-72 dBc at
+       ss_cold). A record with a strong fLO line stays a listed miss.
+     - tests/test_function.py (listed misses and the level test).
+   * - R37
+     - At 0.6 CPU-s per simulated ns the budget keeps about 2% slack once the
+       model's transistor run and the extracted core are added.
+     - CI
+     - Open: the clock generator is the largest remaining lever.
+     - pending (ci_time).
+   * - R38
+     - Switch stress at the 1.32 V crossing leaves about 30 mV for signal.
+     - margin
+     - Open; the input level at which the switches reach 1.4 V is not
+       stated yet.
+     - pending (switch_stress_level).
+   * - R39
+     - The master output also clocks the CLKSEQ ring, so the two quadrature
+       selects carry unequal loads.
+     - blocks a row at 1.2 GHz
+     - The ring has its own clock buffer.
+     - bench clkgen, fmax_ghz.
 
 2 Cases that held
 ==============================================================================
@@ -169,6 +331,17 @@ and in-band third-order products off the measured bins; the leftover start
 transient moves a tone bin by about 0.01 dB; and a one-section core at
 reltol = 1e-3 agreed with a 1 ps fixed step within 0.02 dB in band and
 0.09 dB at 150 MHz.
+
+The review of the changed plan also found these sound: the compensation's
+time-constant match over the corners (rppd moves about 1% over temperature,
+and resistor and capacitor corners move both branches alike; the LOC driver
+at ss_cold leaves about 0.5 pC, some 30 mV on VGB); the residual charge at
+LOEN from the lines' duty, inversion charge and the release skew; the gate
+stress at EN and after a 5 ns re-enable from Settle (about 1.24 V); VGB
+below VDD at EN falling from Settle; the power-down leakage of the new
+parts; non-overlap by construction, with the conduction level near 30% of
+the swing at every supply; the parked divider states and the whole first
+pulse; and the wake fit on smooth envelopes.
 
 3 CI time
 ==============================================================================

@@ -6,7 +6,6 @@ import sys
 
 import numpy as np
 from scipy.interpolate import CubicSpline
-from scipy.signal import fftconvolve
 
 from .records import MeasureError, read_plan, read_record, report, run_dir
 from .spectrum import phasors
@@ -14,31 +13,54 @@ from .spectrum import phasors
 RECORD = "function.dat"
 PLAN   = "function_plan.txt"
 STRIDE = 1e-9
+SPAN   = 40e-9
 SETTLED_SPAN = 50e-9
 
 
-def sliding_gain(time, out, emf, freq, start, stop, length):
-    """Gain at one tone through a sliding Hann window, stamped at its centre.
+def tone_basis(offsets, freq, neighbours):
+    """Columns of a weighted fit about a span's centre.
 
-    The window spans two periods of the in-band offset, so fLO, the blocker
-    and their neighbours fall on its nulls, and a component that grows during
-    the wake leaks far less than through a plain window. A symmetric window
-    reads a linear ramp exactly at its centre.
+    The tone gets a constant, linear and quadratic amplitude, so an
+    overshoot's peak is not rounded off, each neighbour a constant one, and
+    a constant takes the output's offset.
     """
-    if start < time[0] or stop > time[-1] + 1e-6 * length:
+    ramp = offsets / np.abs(offsets).max()
+    columns = [np.ones_like(offsets)]
+    for scale in (1.0, ramp, ramp ** 2):
+        angle = 2 * np.pi * freq * offsets
+        columns += [scale * np.cos(angle), scale * np.sin(angle)]
+    for neighbour in neighbours:
+        angle = 2 * np.pi * neighbour * offsets
+        columns += [np.cos(angle), np.sin(angle)]
+    return np.column_stack(columns)
+
+
+def sliding_gain(time, out, emf_peak, freq, neighbours, start, stop, span=SPAN):
+    """Gain at one tone from Hann-weighted fits over short sliding spans.
+
+    A window short against the wake cannot separate the tone from its image
+    20 MHz away, so each 40 ns span is fitted with the tone and its strong
+    neighbours, and the tone's amplitude is read at the span's centre. The Hann weight keeps the read-back products
+    at multiples of fLO out of the fit.
+    """
+    if start < time[0] or stop > time[-1] + 1e-6 * (stop - start):
         raise MeasureError("the wake-up span lies outside the record")
     stop = min(stop, time[-1])
-    spacing = 1 / (32 * freq)
+    spacing = 1 / (32 * max([freq] + list(neighbours)))
     grid = np.arange(start, stop, spacing)
-    phase = np.exp(-2j * np.pi * freq * grid)
-    taps = int(round(length / spacing))
-    kernel = np.hanning(taps + 2)[1:-1]
-    out_tone = fftconvolve(CubicSpline(time, out)(grid) * phase, kernel, mode="valid")
-    emf_tone = fftconvolve(CubicSpline(time, emf)(grid) * phase, kernel, mode="valid")
+    samples = CubicSpline(time, out)(grid)
+    width = int(round(span / spacing))
+    offsets = (np.arange(width) - (width - 1) / 2) * spacing
+    weight = np.sqrt(np.hanning(width + 2)[1:-1])
+    # one solver serves every span, since the basis is taken about its centre
+    solve = np.linalg.pinv(tone_basis(offsets, freq, neighbours) * weight[:, None])
+    solve = (solve * weight[None, :])[1:3]
     stride = max(1, int(round(STRIDE / spacing)))
-    centres = grid[:len(out_tone):stride] + (taps - 1) * spacing / 2
-    ratio = np.abs(out_tone[::stride]) / np.abs(emf_tone[::stride])
-    return centres, 20 * np.log10(2 * ratio)
+    firsts = np.arange(0, len(grid) - width + 1, stride)
+    amplitude = np.hypot(*(solve @ samples[firsts[:, None] + np.arange(width)].T))
+    centres = grid[firsts] + (width - 1) / 2 * spacing
+    with np.errstate(divide="ignore"):
+        return centres, 20 * np.log10(2 * amplitude / emf_peak)
 
 
 def wake_time(centres, gains_db, enable):
@@ -49,39 +71,92 @@ def wake_time(centres, gains_db, enable):
     outside = np.nonzero(np.abs(gains_db - final) > 1.0)[0]
     if len(outside) == 0:
         return centres[0] - enable
-    return centres[outside[-1] + 1] - enable
+    # One stride more, because the window rounds an overshoot's peak down and
+    # could otherwise read a fraction of a nanosecond early.
+    return centres[outside[-1] + 1] + STRIDE - enable
+
+
+def rise_time(time, values, level, start, stop):
+    """First upward crossing of level inside [start, stop]."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    above = values[inside] > level
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(rising) == 0:
+        raise MeasureError(f"no rising edge between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    first = inside[rising[0]]
+    return float(np.interp(level, values[first:first + 2], time[first:first + 2]))
+
+
+def gate_bias_figures(time, vgb, loen, flo, level, start, stop, settled):
+    """VGB's largest excursion after LOEN and the time it takes to return.
+
+    VGB is averaged over one CLKSEQ period to remove the LO ripple, and its
+    final level is the mean over the settled span at the end of the burst.
+    """
+    t_loen = rise_time(time, loen, level, start, stop)
+    period = 4 / flo
+    grid = np.arange(t_loen, stop, period / 32)
+    smooth = np.convolve(np.interp(grid, time, vgb), np.ones(32) / 32, mode="valid")
+    centres = grid[:len(smooth)] + period / 2
+    final = smooth[centres > stop - settled].mean()
+    error = np.abs(smooth - final)
+    outside = np.nonzero(error > 0.05)[0]
+    recovery = 0.0 if len(outside) == 0 else centres[outside[-1]] - t_loen
+    return error.max(), recovery
 
 
 def analyse(record, plan):
     flo, length = plan["flo"], plan["twin"]
     inband, blocker = flo + plan["inband"], flo + plan["blocker"]
     enable, stop = plan["ten"], plan["tfinal"]
+    again, end = plan["tagain"], plan["tstop"]
     time = record["time"]
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasureError(
+            f"record ends at {time[-1] * 1e9:.1f} ns, short of the deck's {end * 1e9:.1f} ns")
     out = record["v(out_p)"] - record["v(out_n)"]
     emf = record["v(emf_d)"]
 
-    centres, gains = sliding_gain(time, out, emf, inband, enable, stop, 2 * length)
     start = stop - length
-    out_tones = phasors(time, out, start, length, [inband, blocker])
+    out_tones = phasors(time, out, start, length, [inband, blocker, flo])
     emf_tones = phasors(time, emf, start, length, [inband, blocker])
     if np.any(np.abs(emf_tones) <= 0):
         raise MeasureError("a source tone is missing from the EMF record")
-    final = 20 * np.log10(np.abs(out_tones) / (np.abs(emf_tones) / 2))
+    final = 20 * np.log10(np.abs(out_tones[:2]) / (np.abs(emf_tones) / 2))
+    # the wake fit leaves the fLO line out, so its level says how far the
+    # reading can be trusted
+    flo_line = 20 * np.log10(max(np.abs(out_tones[2]), 1e-15) / np.abs(out_tones[0]))
+
+    neighbours = [2 * flo - inband, blocker]
+    centres, gains = sliding_gain(time, out, np.abs(emf_tones[0]), inband, neighbours, enable, stop)
+    centres_again, gains_again = sliding_gain(time, out, np.abs(emf_tones[0]), inband, neighbours,
+                                              again, end)
+
+    level = 0.5 * record["v(en)"].max()
+    dip, recovery = gate_bias_figures(time, record["v(xdut.vgb)"], record["v(loen)"], flo,
+                                      level, enable, stop, length)
 
     stress = max(np.abs(record["vgs_sw"]).max(), np.abs(record["vgd_sw"]).max())
     return {
-        "wake_ns":        wake_time(centres, gains, enable) * 1e9,
-        "selectivity_db": final[0] - final[1],
-        "inband_gain_db": final[0],
-        "vgs_peak_v":     stress,
+        "wake_ns":          wake_time(centres, gains, enable) * 1e9,
+        "wake_again_ns":    wake_time(centres_again, gains_again, again) * 1e9,
+        "selectivity_db":   final[0] - final[1],
+        "inband_gain_db":   final[0],
+        "vgs_peak_v":       stress,
+        "flo_line_dbc":     flo_line,
+        "vgb_dip_v":        dip,
+        "vgb_recovery_ns":  recovery * 1e9,
+        "vgb_max_v":        record["v(xdut.vgb)"].max(),
     }
 
 
 def main():
     def measure():
         folder = run_dir()
-        plan = read_plan(folder / PLAN, ["flo", "inband", "blocker", "twin", "ten", "tfinal"])
-        record = read_record(folder / RECORD, ["v(out_p)", "v(out_n)", "v(emf_d)", "vgs_sw", "vgd_sw"])
+        plan = read_plan(folder / PLAN, ["flo", "inband", "blocker", "twin", "ten", "tfinal",
+                                         "tagain", "tstop"])
+        record = read_record(folder / RECORD, ["v(out_p)", "v(out_n)", "v(emf_d)", "vgs_sw", "vgd_sw",
+                                               "v(xdut.vgb)", "v(loen)", "v(en)"])
         return analyse(record, plan)
     return report("function", measure)
 

@@ -24,7 +24,12 @@ def read_plan(path, required=()):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: plan file is missing")
-    words = path.read_text().split()
+    text = path.read_text()
+    # the deck writes the plan as one echoed line, so a file cut inside a
+    # value lacks its closing newline
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: plan file is cut short (no closing newline)")
+    words = text.split()
     if not words or len(words) % 2:
         raise MeasureError(f"{path}: expected name and value pairs, got {len(words)} words")
     plan = {}

@@ -78,6 +78,14 @@ def analyse(record, plan):
     rej_lo = centre - gains_db[np.argmin(offsets)]
     rej_hi = centre - gains_db[np.argmax(offsets)]
 
+    # products of the read-back at 2 fLO and 3 fLO, against the strongest
+    # in-band output tone
+    strongest = np.abs(out_tones[passband]).max()
+    products = {}
+    for harmonic in (2, 3):
+        levels = np.abs(phasors(record["time"], out, start, length, harmonic * flo + band_freqs))
+        products[harmonic] = 20 * np.log10(levels.max() / strongest)
+
     centre_bin = np.abs(phasors(record["time"], out, start, length, [flo])[0])
     supply = mean_value(record["time"], record["i(vdd)"], start, length)
 
@@ -91,6 +99,8 @@ def analyse(record, plan):
         "rejection_db":  min(rej_lo, rej_hi),
         "power_mw":      -supply * plan["vdd"] * 1e3,
         "centre_bin_mv": centre_bin * 1e3,
+        "hd2_dbc":       products[2],
+        "hd3_dbc":       products[3],
     }
 
 

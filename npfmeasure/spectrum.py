@@ -11,8 +11,9 @@ from .records import MeasureError
 def window(time, values, start, length):
     """Samples inside [start, start + length], with both ends interpolated in."""
     stop = start + length
-    # the plan's times come rounded to six digits
-    slack = 1e-6 * length
+    # The plan's times come rounded to six digits, so the window may start up
+    # to half a unit of the sixth digit late and end past the record.
+    slack = 1e-6 * length + 5e-6 * abs(start)
     if start < time[0] or stop > time[-1] + slack:
         raise MeasureError(
             f"window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the record "

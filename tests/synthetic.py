@@ -17,9 +17,9 @@ def flat_top(offset, f_b, f_rc, gain_db=0.0, tilt=0.0):
 
 
 def time_grid(flo, stop, seed=1):
-    """Uneven time points as a simulator would give, about 40 a period."""
+    """Uneven time points as a simulator would give, about 64 a period."""
     rng = np.random.default_rng(seed)
-    mean_step = 1 / (40 * flo)
+    mean_step = 1 / (64 * flo)
     steps = mean_step * rng.uniform(0.5, 1.5, int(stop / mean_step * 1.05) + 10)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = time[time < stop]
@@ -27,7 +27,7 @@ def time_grid(flo, stop, seed=1):
 
 
 def resp_record(flo, step, response, settle=100e-9, centre_bin=0.0, centre_phase=0.0,
-                supply_amps=-10e-3):
+                supply_amps=-10e-3, products=()):
     offsets = np.array(tones.offsets(step))
     phases = np.array(tones.schroeder_phases(len(offsets)))
     stop = settle + 1 / step
@@ -39,6 +39,9 @@ def resp_record(flo, step, response, settle=100e-9, centre_bin=0.0, centre_phase
         gain = response(offset)
         emf += tones.emf_peak() * np.sin(argument)
         out += tones.emf_peak() / 2 * np.abs(gain) * np.sin(argument + np.angle(gain))
+        for harmonic, level in products:
+            folded = 2 * np.pi * (harmonic * flo - offset) * time + phase
+            out += tones.emf_peak() / 2 * np.abs(gain) * level * np.sin(folded)
     out += centre_bin * np.cos(2 * np.pi * flo * time + centre_phase)
     record = {
         "time": time,

@@ -162,3 +162,28 @@ def test_gain_read_at_flo_of_shifted_passband():
     figures = resp.analyse(*resp_record(FLO, 1e7 / 3, response))
     assert figures["gain_db"] == pytest.approx(known(response, 0), abs=0.2)
     assert figures["centre_mhz"] == pytest.approx(-6.0, abs=0.3)
+
+
+def test_tstart_rounded_past_record_end():
+    flo = 6.8e8
+    settle = 5e-9 + 100e-9 + 4 / (6.2832 * (2e6 + 0.0075 * flo))
+    def response(offset):
+        return flat_top(offset + 5e6, 8e6, 8e6, gain_db=2.0)
+    record, plan = resp_record(flo, 1e7 / 3, response, settle=settle)
+    plan["tstart"] = float(f"{settle:.5e}")
+    plan["step"] = float(f"{1e7 / 3:.5e}")
+    assert plan["tstart"] + 1 / (1e7 / 3) > record["time"][-1]
+    figures = resp.analyse(record, plan)
+    assert figures["gain_db"] == pytest.approx(known(response, 0), abs=0.2)
+
+
+def test_read_back_products():
+    def response(offset):
+        return flat_top(offset, 8e6, 8e6, gain_db=2.0)
+    record, plan = resp_record(FLO, STEP, response, products=[(2, 0.1), (3, 0.2)])
+    figures = resp.analyse(record, plan)
+    assert figures["hd2_dbc"] == pytest.approx(-20.0, abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(0.2), abs=0.1)
+    clean = resp.analyse(*resp_record(FLO, STEP, response))
+    assert clean["hd2_dbc"] < -60 and clean["hd3_dbc"] < -60
+    assert clean["gain_db"] == pytest.approx(figures["gain_db"], abs=0.01)
