@@ -41,7 +41,8 @@ figures are schematic figures from the bench named in the entry.
    gates stayed flat. The 2 um pull-up was restored; the phases still
    overlap by 18 ps per period at the conduction level at tt and 65 ps at
    ss_cold (plain ngspice runs of the bench's circuit at 1 GHz with the
-   bias block's VGB and VCM), which is listed as open.
+   bias block's VGB and VCM). The new clock generator makes the gap by
+   construction (1.10 to 1.20).
 
 1.7 Interlock at the driver output
    Holding each phase until the previous LO had fallen skipped phases. Each
@@ -56,17 +57,18 @@ figures are schematic figures from the bench named in the entry.
    divider missed toggles, and once fed from driven nodes its series pMOS
    took 90 to 100 ps to rise, which shrank three decode windows to 100 to
    150 ps against a decoder-to-driver chain of about 250 ps, and no LO
-   pulses came out. Not solved. The divider's quadrature outputs change one
-   stage apart from their complements, which gives two transitions a
-   one-stage overlap and two a one-stage gap; balancing that and shortening
-   the decoder-to-driver chain come first.
+   pulses came out. The divider's quadrature outputs changed one stage
+   apart from their complements, which gave two transitions a one-stage
+   overlap and two a one-stage gap. This cell was replaced (1.10 to 1.20).
 
 1.9 Divider at 1.2 GHz at ss_cold
    The divider fails at fLO = 1.2 GHz at ss_cold (plain ngspice run of the
    cell with the bench's load). The receiver's 4 um pull-up stretches the
    high phase of its clock and leaves the master too short a transparent
    phase. A 10 um pull-up and an 8 um clock nMOS fixed the clock's duty at
-   1 GHz, but 1.2 GHz still failed in the variant tried.
+   1 GHz, but 1.2 GHz still failed in the variant tried. The new divider,
+   clocked by the non-overlapping pair, divides up to 1.22 GHz at ss_cold
+   (bench clkgen, swept clock).
 
 1.10 Non-overlapping pair fed from buffered phases
    The first non-overlapping pair at 2 fLO fed each gate from the other
@@ -93,13 +95,57 @@ figures are schematic figures from the bench named in the entry.
    balanced, and the gap must come from the non-overlapping pair, whose
    delay grows at the slow corner with everything else.
 
+1.14 Decode from nodes that drive pass gates
+   The first latches of the new divider fed both a pass gate and a decoder
+   from the same node. The pass gate kicked the select at its phase edge
+   and clipped LO1 and LO4 by 25 to 60 ps at ss_cold. The divider now
+   writes both nodes of each latch through clocked inverters, holds them
+   with a weak cross-coupled pair, and the decoders read nodes that carry
+   gate load only.
+
+1.15 Slow non-overlapping pair
+   With 1.5 um pull-ups the NAND pair's rising delay was about 100 ps at
+   ss_cold, so pa and pb were only about 170 ps wide at 1 GHz and the
+   driver chain swallowed them. The pair now uses 3 um devices.
+
+1.16 Receiver skew at ss_cold
+   The extra inverter on ckb made it lag ck by 46 ps at ss_cold, which
+   starved pb (164 ps against 211 ps for pa). A transmission gate in the ck
+   path over-corrected, because a transmission gate passing mid-rail at
+   1.08 V and -40 C is far slower than an inverter. The ck inverter is now
+   sized against the two stages of ckb.
+
+1.17 Gap from weak devices
+   A weak feedback nMOS in the NAND pair gave 11 ps more gap at ff_hot,
+   but pb collapsed to 124 ps at ss_cold: a gap made with weak devices
+   grows much faster at the slow corner than at the fast one. It was
+   dropped. The least gap at the conduction level is now 6.8 ps at ff_hot,
+   8.7 ps at tt and 27.7 ps at ss_cold at 1 GHz (bench clkgen), and 2.4 ps
+   at ss, -40 C, 1.32 V.
+
+1.18 Latch written from one side
+   A differential latch written from the ground side only lost to its 3 um
+   pair pMOS at ss_cold, and a 1 um pMOS took more than 300 ps to restore
+   the other node. Both sides are now written by clocked inverters.
+
+1.19 Clock device at the ground end
+   With the clock device at the ground end of the receiver stack, a CLK2X
+   that keeps running in power-down pumps charge through the middle node,
+   about 1 uA at ff_hot. The EN device now sits at the ground end.
+
+1.20 Parked state set on one node
+   A bench initial condition on one latch node left the weak pair half
+   set, and the check that the divider starts from each parked state
+   failed with that node at 0.57 V. The bench sets both nodes.
+
 2 Filter core
 ==============================================================================
 
 2.1 Forward-biased junctions with the transconductors off
    With VDDG at 0 and VCM still live, the unpowered inverters' pMOS drain
    junctions were forward biased, pulled the baseband to 85 mV and damped
-   the sections (half-width 19.9 MHz, bench core_open, tt). In the open-loop bench VCM and VGB
+   the sections (half-width 19.9 MHz, core bench with the transconductors
+   off, tt). In the open-loop bench VCM and VGB
    now drop with VDDG, so the baseband rests at VSS. The same path
    discharges C_d whenever VDDG falls while the baseband is charged, which
    the power-down sequence allows for by precharging to VCM.
@@ -306,12 +352,9 @@ figures are schematic figures from the bench named in the entry.
    through the gate resistors within some 10 ns, while the VGB follower can
    source about 0.2 mA. VGB collapsed from 0.90 V to 0.05 V and had only
    recovered to 0.40 V 55 ns later, so the switches stayed off. In the same
-   run LO2 stayed low after LOEN while LO1 ran. Its cause is not found yet;
-   the flop that gates LO2 and LO4 on the falling master output is the
-   first suspect. Not fixed yet: the VGB buffer needs about 1.5 mA of source
-   current for some 20 ns after LOEN (a larger output stage or a boost
-   timed on LOEN), and the clock generator must be run at ss_cold. The rows
-   that fail at ss_cold stand in signoff/pending.
+   run LO2 stayed low after LOEN while LO1 ran (6.2). The charge was
+   returned at its cause rather than sourced by a larger buffer (3.7), and
+   the clock generator was rebuilt (1.10 to 1.20).
 
 6.2 LO2 missing at ss_cold
    A diagnostic run of the landed macro at ss_cold, 800 MHz (LO and
@@ -324,3 +367,86 @@ figures are schematic figures from the bench named in the entry.
    pulse at ss_cold, so LO2's pulse died in the driver while LO1 and LO4
    ran. The divider is too slow there, the same cause as its failure at
    1 GHz. In the same run VGB fell from 0.90 V to 0.01 V at LOEN.
+
+6.3 Whole macro at ss_cold after the repairs
+   With the new clock generator, the compensation network and the lower
+   VGB, the macro at ss_cold gave 1.16 dB of gain, a 19.4 MHz bandwidth
+   and 43.6 dB of rejection at 800 MHz (bench resp), and woke in 140 ns,
+   and in 141 ns after a 5 ns power-down from Ready, with 44.8 dB of
+   selectivity, 1.13 V of switch stress and VGB moving 67 mV at LOEN
+   (bench function). Both runs used the clock generator one revision
+   before the final one; the CI run holds the final figures.
+
+
+7 Crossings
+==============================================================================
+
+Each block's shortest bench was run once at the crossings of the specified
+ranges, with ``signoff sim`` and corners of their own outside the CI
+configuration (``make crossings`` writes one). All figures are schematic
+figures. The bias block (bench bias) and the VDDG loop (bench loopstb) give
+the figures below; the row limits are 150 ns for start-up and 45 deg for
+phase margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up
+     - Phase margin, VDDG / VGB loop
+     - VDDG
+     - Dropout
+   * - ss, -40 C, 1.32 V
+     - 85.3 ns
+     - 66.7 / 119.9 deg
+     - 0.961 V
+     - 0.359 V
+   * - ff, 85 C, 1.08 V
+     - 71.0 ns
+     - 63.4 / 114.4 deg
+     - 0.571 V
+     - 0.510 V
+   * - ss transistors, bcs passives
+     - 76.0 ns
+     - 76.7 / 111.5 deg
+     - 0.957 V
+     - 0.123 V
+   * - ff transistors, wcs passives
+     - 77.1 ns
+     - 64.0 / 121.8 deg
+     - 0.563 V
+     - 0.757 V
+
+The clock generator (bench clkgen at 1 GHz, the switch banks, bias block and
+output stage as its load) gives the figures below. The first two rows come
+from the cell one revision before the final one, whose receiver stack and
+clock inverter were changed after them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least gap at VGB + 50 mV
+     - Divides up to
+     - Gate to channel
+   * - ss, -40 C, 1.32 V (final cell)
+     - 2.4 ps
+     - 2.04 GHz
+     - 1.27 V
+   * - ff, 85 C, 1.08 V (earlier cell)
+     - 14.8 ps
+     - 1.94 GHz
+     -
+   * - ss transistors, bcs passives
+     - 28.8 ps
+     - 1.27 GHz
+     -
+   * - ff transistors, wcs passives
+     - 5.8 ps
+     - 2.73 GHz
+     -
+
+The gate stress at ss, -40 C, 1.32 V is now held by its own project row
+(switch_stress_hv) on the clock generator bench. The core bench and the
+output stage have not been run at the crossings on the final cells, which
+stands in signoff/pending.

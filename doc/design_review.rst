@@ -65,7 +65,7 @@ figure; none comes from the model or an extracted layout yet.
        made f_RC 12 to 15 MHz.
      - blocks rows
      - f_RC budgeted as the sum of every conductance; R_d of 2.5 kohm.
-     - bench core_open at 400 MHz, 800 MHz and 1 GHz.
+     - bench core with gmon = 0 at 400 MHz, 800 MHz and 1 GHz.
    * - R6
      - A tone on fLO reads the baseband offset.
      - blocks mismatch rows
@@ -99,7 +99,7 @@ figure; none comes from the model or an extracted layout yet.
        saw.
      - blocks a flat top
      - R_d of 2.5 kohm across I and Q puts f_b/f_RC near 1.2 at 400 MHz
-       (bench core_open, tt); resp prints ripple_db.
+       (bench core with gmon = 0, tt); resp prints ripple_db.
      - project row ripple_400 (at most 1 dB) in bench resp.
    * - R12
      - Drivers resting high in power-down left the gates near 1.9 V while
@@ -169,7 +169,7 @@ figure; none comes from the model or an extracted layout yet.
        dropped (it only moves the charge earlier, R27), and so was a
        one-high, three-low rest pattern (gate stress, R26).
      - bench function prints vgb_dip_v and vgb_recovery_ns at every
-       corner (ss_cold: 67 mV, 3.9 ns); rows gain_800, wake_800 at ss_cold.
+       corner (ss_cold: 65 mV, 3.9 ns); rows gain_800, wake_800 at ss_cold.
    * - R20
      - The divider does not divide at 1 GHz at ss_cold: the slave's storage
        node takes about 600 ps against a 200 ps master window.
@@ -245,7 +245,7 @@ figure; none comes from the model or an extracted layout yet.
        the differential output.
      - measurement
      - Caused by the overlapping, unequal phases: with the non-overlapping
-       clock they fell to -62 dBc at ss_cold (3 fLO stays near -15 dBc,
+       clock they fell to -61 to -78 dBc (3 fLO stays 12 to 16 dB down,
        as the four-step read-back gives).
      - bench resp prints hd2_dbc and hd3_dbc.
    * - R30
@@ -394,3 +394,43 @@ idle cores, against an aim of 30 minutes and a limit of 120. Device evaluation
 takes 90% of each run (about 2 ms per Newton iteration for some 350 PSP
 devices), and the clock generator holds half of the devices. The aim is
 listed as open (ci_time in signoff/pending).
+
+After xtrtol=3 and method=trap (design notes, section 5.8), the response
+bench at 1 GHz took 381 CPU-s for 472 ns on an idle core, against 717 s
+before, and the pdown and startup decks were shortened to 490 ns and
+220 ns. The estimate from single runs on an idle core is listed below,
+with the deck lengths of the current benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Before
+     - Now
+   * - 7 resp at 400 MHz, 732 ns
+     - 91.6 min
+     - 48.7 min
+   * - 7 resp at 800 MHz, 485 ns
+     - 77.5 min
+     - 41.3 min
+   * - 7 resp at 1 GHz, 472 ns
+     - 83.9 min
+     - 44.6 min
+   * - 3 function, 955 ns
+     - 65.8 min
+     - 35.0 min
+   * - 3 startup and 1 pdown
+     - 31.3 min
+     - 11.0 min
+   * - 7 clkgen
+     - 29.5 min (3 runs)
+     - about 37 min
+   * - 3 loopstb
+     - 2.0 min
+     - 2.0 min
+
+The clean-clone ``.ci/run`` of commit ebb6600 ran eight simulations at once
+on 8 cores, took 42 minutes, and its simulations used 302 CPU-minutes
+(the children's user and system time of ``signoff run``), more than the
+estimate because eight runs at once slow each run. Both are above the
+200 CPU-minutes a 2-core CI machine allows, which stays listed (ci_time).

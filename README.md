@@ -1,6 +1,6 @@
 # gonpathfilter
 
-gonpathfilter is a hard macro for IHP SG13G2: a tunable fourth-order N-path band-pass filter for a duty-cycled 0.4 to 1.0 GHz receiver, placed between the LNA and the mixer. Two 4-path sections share one 25% four-phase LO and take the input through 1 pF series capacitors. Polyphase inverter transconductors across each section's 25 pF baseband capacitors shift section 1 to fLO + f_b and section 2 to fLO - f_b, and an rsil-loaded stage subtracts the two, which gives a flat-topped passband that follows fLO. A SystemVerilog sequencer wakes the filter from power-down in about 200 ns. The macro runs from one 1.08 to 1.32 V supply from -40 to 85 C and uses sg13_lv MOS, cap_cmim, rppd and rsil only.
+gonpathfilter is a hard macro for IHP SG13G2: a tunable fourth-order N-path band-pass filter for a duty-cycled 0.4 to 1.0 GHz receiver, placed between the LNA and the mixer. Two 4-path sections share one 25% four-phase LO and take the input through 1 pF series capacitors. Polyphase inverter transconductors across each section's 25 pF baseband capacitors shift section 1 to fLO + f_b and section 2 to fLO - f_b, and an rsil-loaded stage subtracts the two, which gives a flat-topped passband that follows fLO. A SystemVerilog sequencer wakes the filter from power-down in under 150 ns. The macro runs from one 1.08 to 1.32 V supply from -40 to 85 C and uses sg13_lv MOS, cap_cmim, rppd and rsil only.
 
 ## 1 Block diagram
 
@@ -16,30 +16,35 @@ The signal path and the control blocks are shown below.
 
 ## 2 Results
 
-The figures below come from the schematic (every block as transistors, estimated wire loads, the co-simulated sequencer), from one `signoff run` of signoff/gonpathfilter.toml on commit 0ece7d4 (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). Mismatch is four fixed-seed samples at tt. A figure in bold misses its limit.
+The figures below come from the schematic (every block as transistors, estimated wire loads, the co-simulated sequencer), from one `signoff run` of signoff/gonpathfilter.toml on commit ebb6600 in a clean clone with `.ci/run` (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). Mismatch is four fixed-seed samples at tt. None comes from an extracted layout or from the model, which are not built yet. Every locked row of the schematic is met at every corner and in mismatch; the rows that wait for the model, the sequencer's own bench and its flow stand in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, tt | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 800 MHz, re matched load | at least -3 dB | 2.90 dB | **-38.0 dB** | 2.90 dB | 2.47 to 3.01 dB | resp |
-| 3-dB bandwidth at 400 MHz | 12 to 40 MHz | 25.9 MHz | 18.1 MHz | 35.6 MHz | 24.9 to 27.3 MHz | resp |
-| 3-dB bandwidth at 1 GHz | 12 to 40 MHz | 25.5 MHz | 13.6 MHz (1) | 36.5 MHz | 24.4 to 25.7 MHz | resp |
-| Rejection at +/-150 MHz, 800 MHz, worse side | at least 30 dB | 41.3 dB | **22.9 dB** | 37.5 dB | 39.8 to 41.1 dB | resp |
-| Passband ripple at 400 MHz (project row) | at most 1 dB | 0.29 dB | 0 dB | 0.84 dB | 0.10 to 0.60 dB | resp |
-| Supply power at 1 GHz | at most 20 mW | 10.1 mW | | | | resp |
-| Wake-up to within 1 dB, 800 MHz | at most 250 ns | 188 ns | **not settled** | 164 ns | | function |
-| In-band over +150 MHz gain, 800 MHz | at least 30 dB | 41.6 dB | **not settled** | 37.6 dB | | function |
-| Input switch gate stress (project row) | at most 1.4 V | 1.21 V | **not measured** | 1.18 V | | function |
-| Power-down current | at most 10 uA | | | 4.04 uA | | pdown |
-| VDDG regulator phase margin | at least 45 deg | 64.1 deg | 72.9 deg | 59.9 deg | | loopstb |
-| Bias start-up from zero state | at most 150 ns | 56 ns | 76 ns | 62 ns | | startup |
+| Gain at 800 MHz, re matched load | at least -3 dB | 2.63 dB | 1.14 dB | 2.76 dB | 2.80 to 3.22 dB | resp |
+| 3-dB bandwidth at 400 MHz | 12 to 40 MHz | 26.8 MHz | 18.7 MHz | 36.5 MHz | 25.6 to 28.1 MHz | resp |
+| 3-dB bandwidth at 1 GHz | 12 to 40 MHz | 28.4 MHz | 19.6 MHz | 38.4 MHz | 27.9 to 30.2 MHz | resp |
+| Rejection at +/-150 MHz, 800 MHz, worse side | at least 30 dB | 40.6 dB | 43.6 dB | 36.9 dB | 38.7 to 40.4 dB | resp |
+| Passband ripple at 400 MHz (project row) | at most 1 dB | 0.34 dB | 0.03 dB | 0.72 dB | | resp |
+| Supply power at 1 GHz | at most 20 mW | 12.5 mW | | | | resp |
+| Wake-up to within 1 dB, 800 MHz | at most 250 ns | 131 ns | 144 ns | 121 ns | | function |
+| Wake-up 5 ns after a power-down from Ready (project row) | at most 250 ns | 131 ns | 144 ns | 121 ns | | function |
+| In-band over +150 MHz gain, 800 MHz | at least 30 dB | 41.1 dB | 44.4 dB | 37.0 dB | | function |
+| Input switch gate stress, four bursts (project row) | at most 1.4 V | 1.04 V | 1.13 V | 1.09 V | | function |
+| Input switch gate stress at ss, -40 C, 1.32 V (project row) | at most 1.4 V | | 1.27 V | | | clkgen |
+| Power-down current | at most 10 uA | | | 3.61 uA | | pdown |
+| Worst loop phase margin (VDDG regulator) | at least 45 deg | 66.9 deg | 73.8 deg | 63.6 deg | | loopstb |
+| Bias start-up from zero state | at most 150 ns | 85.6 ns | 101.6 ns | 69.9 ns | | startup |
+| Least LO phase gap at VGB + 50 mV, 400 MHz / 1 GHz (project row) | at least 0 ps | 11.0 / 8.7 ps | 17.3 / 27.7 ps | 8.9 / 6.8 ps | | clkgen |
+| Highest fLO that the divider divides (project row) | at least 1.2 GHz | 1.99 GHz | 1.22 GHz | 2.73 GHz | | clkgen |
+| LO pulses before LOEN (project row) | 0 | 0 | 0 | 0 | | clkgen |
 
-(1) At ss_cold the LO fails at 800 MHz and 1 GHz (design notes, section 6), so the filter has no gain there (-25 dB at 1 GHz) and this bandwidth means nothing, although it lies inside the limit.
+The two wake-ups read alike to within the 1 ns stride of the measurement at each corner. Other figures of the same run: the gain at 1 GHz is 1.32 dB at tt, -0.90 dB at ss_cold and 2.10 dB at ff_hot, and the rejection at 1 GHz is 38.4, 41.4 and 35.0 dB. Products of the read-back at 2 fLO lie 61 to 78 dB below the strongest in-band tone at every corner and fLO, and those at 3 fLO 12 to 16 dB below, as a four-step read-back gives (bench resp, hd2_dbc and hd3_dbc). At 1 GHz the LO path takes 6.3 mW at tt with a 44 ps gate edge (clkgen), and VGB moves by 20 mV at tt and 65 mV at ss_cold when the LO starts, returning within 50 mV in 4 ns or less (function, vgb_dip_v and vgb_recovery_ns). The VDDG loop has 64 to 74 deg and the VGB follower's loop 117 to 118 deg of phase margin (loopstb, pm_vgb_deg in its log). The noise figure, the ultimate rejection and the model's agreement wait for the model.
 
-The response at the typical corner is plotted below from the tone gains of the resp runs at 400 MHz and 1 GHz (`signoff sim`, build/signoff/gonpathfilter.sim.resp and build/signoff/sim_resp1000, the same decks and circuits).
+The tone gains of five of those resp runs are plotted below.
 
-![Response at the typical corner](doc/resp_tt.png)
+![Response of the schematic at 400 MHz, 800 MHz and 1 GHz](doc/resp.png)
 
-Other figures of the typical corner, each from the bench named on a `signoff sim` run at tt: the VDDG rail sits at 0.76 V with 0.44 V of dropout (loopstb); the LO path takes 4.0 mW at 1 GHz with a 59 ps gate edge and 17 ps of phase overlap at the conduction level, with the bench's VGB of 0.85 V (clkgen); the output stage alone gains 3.3 dB at 800 MHz into 0.5 pF for 4.0 mW (outstage); with the transconductors off one section is 9.1 MHz wide and centred 5.4 MHz below fLO at 800 MHz (core_open). The noise figure, the ultimate rejection and the model's agreement wait for the model.
+The whole `.ci/run` took 42 minutes on 8 cores running eight simulations at once, and its simulations used 302 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows; this stands in signoff/pending (ci_time).
 
 ## 3 Pins
 
@@ -71,17 +76,19 @@ The sequencer (rtl/npf_seq.sv) runs on CLKSEQ after a two-flop synchroniser of e
 
 The project needs these tools on the machine: `signoff`, the project's sign-off command, whose last line is its verdict (only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending); ngspice 45 with XSPICE and the ivlng co-simulation library; Icarus Verilog; Python 3 with venv; and the IHP SG13G2 PDK under $PDK_ROOT. The Makefile puts numpy, scipy and pytest into build/venv itself.
 
-The main job runs the response bench at 800 MHz at the typical corner on the schematic and prints the response figures. It takes about 20 minutes on one core.
+The main job runs the response bench at 800 MHz at the typical corner on the schematic and prints the response figures. It takes about 7 minutes on one core.
 
 ```
 make resp
 ```
 
-The checks (pytest on the measurement code, then `signoff run` on every configuration in signoff/, then the open items) take about 45 minutes on 8 cores and run with:
+The checks (pytest on the measurement code, then `signoff run` on every configuration in signoff/, then the open items and the CPU time of every simulation) run with:
 
 ```
 .ci/run
 ```
+
+The block benches at the crossings of the specified ranges (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, and each process corner with the other corner's passives) run outside CI with `make crossings`, which writes its configuration into build/crossings.
 
 ## 6 Files
 
@@ -93,11 +100,12 @@ The repository holds the items below.
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, one per bench, and their shared includes |
 | npfmeasure/ | the measurement scripts the decks run after simulation |
+| scripts/ | the CPU-time log of the sign-off runs |
 | tests/ | pytest cases of the measurement code on records with known answers |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, design notes and the datasheet plot |
 
-doc/resp_tt.png is generated by `python3 -m npfmeasure.plot` from the resp run folders named in section 2.
+doc/resp.png is generated by `python3 -m npfmeasure.plot` from the resp run folders of the run named in section 2.
 
 ## 7 Open items
 
