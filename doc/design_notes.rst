@@ -418,9 +418,7 @@ phase margin.
      - 0.757 V
 
 The clock generator (bench clkgen at 1 GHz, the switch banks, bias block and
-output stage as its load) gives the figures below. The first two rows come
-from the cell one revision before the final one, whose receiver stack and
-clock inverter were changed after them.
+output stage as its load) gives the figures below, on the final cell.
 
 .. list-table::
    :header-rows: 1
@@ -429,14 +427,14 @@ clock inverter were changed after them.
      - Least gap at VGB + 50 mV
      - Divides up to
      - Gate to channel
-   * - ss, -40 C, 1.32 V (final cell)
+   * - ss, -40 C, 1.32 V
      - 2.4 ps
      - 2.04 GHz
      - 1.27 V
-   * - ff, 85 C, 1.08 V (earlier cell)
-     - 14.8 ps
+   * - ff, 85 C, 1.08 V
+     - 14.6 ps
      - 1.94 GHz
-     -
+     - 0.84 V
    * - ss transistors, bcs passives
      - 28.8 ps
      - 1.27 GHz
@@ -447,6 +445,46 @@ clock inverter were changed after them.
      -
 
 The gate stress at ss, -40 C, 1.32 V is now held by its own project row
-(switch_stress_hv) on the clock generator bench. The core bench and the
-output stage have not been run at the crossings on the final cells, which
-stands in signoff/pending.
+(switch_stress_hv) on the clock generator bench.
+
+The core bench at 800 MHz (the core on the real clock generator, bias block
+and output stage) and the output stage alone (bench outstage) give the
+figures below on the final cells. The core bench's gain is that of the core
+and output stage without the macro's input wiring, so it reads lower than
+resp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Core gain
+     - Core bandwidth
+     - Core rejection, worse side
+     - Gate to channel
+     - Output stage gain, 800 MHz / 1 GHz
+   * - ss, -40 C, 1.32 V
+     - 0.02 dB
+     - 26.9 MHz
+     - 41.4 dB
+     - 1.29 V
+     - 3.77 / 3.10 dB
+   * - ff, 85 C, 1.08 V
+     - -1.65 dB
+     - 34.0 MHz
+     - 38.1 dB
+     - 0.85 V
+     - 2.97 / 2.44 dB
+   * - ss transistors, bcs passives
+     - -1.06 dB
+     - 28.7 MHz
+     - 40.0 dB
+     - 1.13 V
+     - 2.37 / 2.02 dB
+   * - ff transistors, wcs passives
+     - -0.58 dB
+     - 27.2 MHz
+     - 41.0 dB
+     - 1.02 V
+     - 3.73 / 2.83 dB
+
+No block stopped working at a crossing, and none missed a row's limit there.

@@ -202,7 +202,8 @@ figure; none comes from the model or an extracted layout yet.
        core to sit at the centroid of the transconductors. Fixed-seed
        operating points at ff_hot (24 seeds): transconductor current sigma
        5.2% before, 3.6% after; the replica's share 3.8% before, 1.2% after.
-     - the project row of ripple_400 in mismatch at ff_hot is pending.
+     - four fixed-seed samples of resp at ff_hot, 400 MHz, run outside CI:
+       ripple 0.63 to 0.90 dB against 1 dB; the row itself is pending.
    * - R24
      - wake_ns read 16 to 44 ns late on exponential rises and 31 ns early on
        an overshoot (200 ns window stamped at its centre).
