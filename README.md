@@ -14,6 +14,8 @@ The signal path and the control blocks are shown below.
  npf_seq (SystemVerilog): en_req -> EN, PRE, LOEN, READY ;  npf_bias: VDDG, VGB, VCM, VBN, precharge
 ```
 
+Each switch gate takes its LO phase through a 2 pF coupling capacitor and rests at VGB, about 0.2 V under the switch threshold, through R_g. When the LO starts, the mean of the four LO lines falls by three quarters of VDD; the clock generator's output LOC then steps the other way through a matched 12 pF and 0.67 kohm network into VGB, so the gates' charge is returned and VGB holds. A clamp at the middle of each R_g empties the gates while EN is low, so a burst may start a few ns after the last one ends. Adjacent LO phases come from the two sides of a non-overlapping pair at 2 fLO, so they never conduct together.
+
 ## 2 Results
 
 The figures below come from the schematic (every block as transistors, estimated wire loads, the co-simulated sequencer), from one `signoff run` of signoff/gonpathfilter.toml on commit ebb6600 in a clean clone with `.ci/run` (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). Mismatch is four fixed-seed samples at tt. None comes from an extracted layout or from the model, which are not built yet. Every locked row of the schematic is met at every corner and in mismatch; the rows that wait for the model, the sequencer's own bench and its flow stand in signoff/pending.
