@@ -120,8 +120,8 @@ XMD8   VCM   ENB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * VGB reference and buffer
 * ------------------------------------------------------------------------------
-* Replica switch at about 0.1 uA/um, some 60 mV below its threshold. Its
-* source sits 0.13 V under VCM at tt, so VGB lies some 0.2 V below the
+* Replica switch at about 0.1 uA/um, some 60 mV below its own threshold.
+* Its source sits 0.13 V under VCM at tt, so VGB lies some 0.2 V below the
 * switch threshold and the switches start to conduct near the middle of the
 * gate swing. XMG3 takes the core current, three quarters of it through
 * XRGS, so the drop follows T, as the subthreshold slope does.

@@ -8,10 +8,11 @@
 * EN low parks ckb high and ck low whatever CLK2X does. The EN device sits
 * at the ground end of the stack, so a clock that keeps running in
 * power-down cannot pump charge through the middle node, which cost 1 uA at
-* ff_hot with the clock device there. ck takes one inverter and ckb two. The ck inverter is kept smaller than the ckb one so that the two
-* cross together, and the cross-coupled pair between them removes what is
-* left. A skew between them moves the ends of pa and pb apart and at
-* ss_cold starves one phase.
+* ff_hot with the clock device there. ck takes one inverter and ckb two.
+* The ck inverter is kept smaller than the ckb one so that the two cross
+* together, and the cross-coupled pair between them removes what is left.
+* A skew between them moves the ends of pa and pb apart and at ss_cold
+* starves one phase.
 XMRX1    rx_mid   EN       VSS      VSS sg13_lv_nmos w=6u    l=0.13u ng=3
 XMRX2    ckr      CLK2X    rx_mid   VSS sg13_lv_nmos w=6u    l=0.13u ng=3
 XMRX3    ckr      EN       VDD      VDD sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -155,7 +156,7 @@ XMRS4    rb       ea2x     VDD      VDD sg13_lv_pmos w=4u    l=0.13u ng=2
 * release by about one gate delay.
 XMLC1n   locb     rb       VSS      VSS sg13_lv_nmos w=1u    l=0.13u ng=1
 XMLC1p   locb     rb       VDD      VDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XMLC2n   LOC      locb     VSS      VSS sg13_lv_nmos w=8u    l=0.13u ng=4   $ about 100 ohm against 0.9 kohm
+XMLC2n   LOC      locb     VSS      VSS sg13_lv_nmos w=8u    l=0.13u ng=4   $ 0.13 kohm, part of the compensation's time constant
 XMLC2p   LOC      locb     VDD      VDD sg13_lv_pmos w=16u   l=0.13u ng=8
 
 * ------------------------------------------------------------------------------
@@ -171,13 +172,13 @@ XML13    l1s2     ea       VSS      VSS sg13_lv_nmos w=5u    l=0.13u ng=2
 XML14    p1b      pa       VDD      VDD sg13_lv_pmos w=3u    l=0.13u ng=2
 XML15    p1b      sx       VDD      VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XML16    p1b      ea       VDD      VDD sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XML17    lo1a     p1b      l1s4     VSS sg13_lv_nmos w=10u   l=0.13u ng=4
+XML17    lo1a     p1b      l1s4     VSS sg13_lv_nmos w=10u   l=0.13u ng=4   $ passes a 170 ps pulse whole at ss_cold
 XML18    l1s4     rb       VSS      VSS sg13_lv_nmos w=10u   l=0.13u ng=4
 XML19    lo1a     p1b      VDD      VDD sg13_lv_pmos w=8u    l=0.13u ng=4
 XML110   lo1a     rb       VDD      VDD sg13_lv_pmos w=8u    l=0.13u ng=4
-XMD11n   lo1b     lo1a     VSS      VSS sg13_lv_nmos w=12u   l=0.13u ng=6
+XMD11n   lo1b     lo1a     VSS      VSS sg13_lv_nmos w=12u   l=0.13u ng=6   $ taper of about 2.5 into the last stage
 XMD11p   lo1b     lo1a     VDD      VDD sg13_lv_pmos w=24u   l=0.13u ng=12
-XMD12n   LO1      lo1b     VSS      VSS sg13_lv_nmos w=30u   l=0.13u ng=15
+XMD12n   LO1      lo1b     VSS      VSS sg13_lv_nmos w=30u   l=0.13u ng=15  $ 44 ps edges at tt into two C_c and their gates
 XMD12p   LO1      lo1b     VDD      VDD sg13_lv_pmos w=54u   l=0.13u ng=27
 XCW10    LO1      VSS cparasitic c=20f
 

@@ -85,7 +85,7 @@ XMRN13  REPO REPO VSS  VSS  sg13_lv_nmos w=10u l=0.13u ng=2
 XMRN14  REPO REPO VSS  VSS  sg13_lv_nmos w=10u l=0.13u ng=2
 XMRN15  REPO REPO VSS  VSS  sg13_lv_nmos w=10u l=0.13u ng=2
 XMRN16  REPO REPO VSS  VSS  sg13_lv_nmos w=10u l=0.13u ng=2
-XMRCL  REPO ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRCL  REPO ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ power-down clamp
 
 * ------------------------------------------------------------------------------
 * Baseband capacitors

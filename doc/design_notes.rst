@@ -3,7 +3,10 @@ gonpathfilter design notes
 ==============================================================================
 
 Each entry is a failure met while designing, with its cause and its fix. The
-figures are schematic figures from the bench named in the entry.
+figures are schematic figures from the bench named in the entry. Where no
+bench is named, they come from a scratch deck of the block with a lumped
+load, run with ``signoff sim`` at the corner named, which is not kept in the
+repository. None comes from the model or an extracted layout.
 
 1 Clock generator
 ==============================================================================
@@ -251,6 +254,16 @@ figures are schematic figures from the bench named in the entry.
    at the same W/L, which gave 82 ns at tt and 94 ns at ss_cold (bench
    bias) for a 0.2 point rise in the core current's sigma.
 
+3.12 Gate clamp overstressed while the LO runs
+   The first gate clamps sat on the gate nodes themselves. A review of the
+   changed plan by hand calculation found that, with the clamp's gate at
+   VSS while the filter runs, its gate-to-drain voltage reaches the gate's
+   high level, 1.5 V at tt and up to 1.8 V at ss, -40 C, 1.32 V, over the
+   1.4 V row, and that it conducts backwards at the first LO falls after
+   rest. Each R_g is now split in two halves and the clamp sits at the
+   middle, where the LO swing is halved (about 1.27 V at that crossing), and
+   is 2 um wide so the gates still empty in about 6 ns.
+
 4 Output stage
 ==============================================================================
 
@@ -339,6 +352,11 @@ figures are schematic figures from the bench named in the entry.
    moved the CLK2X edges by about 2 ps, the band edge by 0.13 MHz and the
    tones by 0.13 to 0.16 dB against the 1 ps reference, past the 0.1 dB
    allowed in band. The bench keeps the pulse source.
+
+5.10 Operating-point probe read nothing
+   In the merged core bench the operating-point probe of the transconductor
+   current was missing, because .save limits the vectors that an op keeps
+   as well as those of the transient. The probe currents are now saved too.
 
 6 Whole macro at the corners
 ==============================================================================
