@@ -13,7 +13,7 @@ RTL        = rtl/npf_seq.sv rtl/npf_seq_cosim.sv
 # the measurement scripts run under signoff find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv tones resp crossings test signoff pending check clean
+.PHONY: all rtl venv tones gds extract resp crossings test signoff pending check clean
 
 all: rtl
 
@@ -40,6 +40,20 @@ $(VENV)/.ready: requirements.txt
 # generated multi-tone source of the response bench
 tones: venv
 	python3 -m npfmeasure.tones benches/resp_tones.inc
+
+# drawn core and its blocks, each script writing its own GDS under build/gds/
+gds:
+	@mkdir -p build/gds
+	@for script in layout/section.py layout/cbb.py layout/core.py; do \
+	  echo "klayout $$script"; \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script || exit 1; \
+	done
+
+# Magic's flat extraction of the core, its fingers merged into the schematic's
+# devices so that the benches evaluate no more transistors than the schematic
+extract: gds
+	signoff extract signoff/npf_core.toml npf_core
+	$(PYTHON) scripts/merge_fingers.py
 
 # ------------------------------------------------------------------------------
 # Main job and checks
@@ -86,7 +100,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: rtl venv
+check: rtl venv extract
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -130,12 +130,12 @@ CLP    out_p 0 0.5p
 CLN    out_n 0 0.5p
 
 * wire loads of npf_top
-XCwlo1   lo1   0 cparasitic c=25f
-XCwlo2   lo2   0 cparasitic c=25f
-XCwlo3   lo3   0 cparasitic c=25f
-XCwlo4   lo4   0 cparasitic c=25f
-XCwloc   loc   0 cparasitic c=25f
-XCwenb   enb   0 cparasitic c=30f
+XCwlo1   lo1   0 cparasitic c=10f
+XCwlo2   lo2   0 cparasitic c=10f
+XCwlo3   lo3   0 cparasitic c=10f
+XCwlo4   lo4   0 cparasitic c=10f
+XCwloc   loc   0 cparasitic c=10f
+XCwenb   enb   0 cparasitic c=10f
 XCwo1p   o1p   0 cparasitic c=15f
 XCwo1m   o1m   0 cparasitic c=15f
 XCwo2p   o2p   0 cparasitic c=15f
@@ -144,11 +144,11 @@ XCwinp   in_p  0 cparasitic c=20f
 XCwinn   in_n  0 cparasitic c=20f
 XCwoutp  out_p 0 cparasitic c=20f
 XCwoutn  out_n 0 cparasitic c=20f
-XCwvddg  vddgc 0 cparasitic c=30f
-XCwvcm   vcmc  0 cparasitic c=30f
-XCwvgb   vgbc  0 cparasitic c=30f
+XCwvddg  vddgc 0 cparasitic c=10f
+XCwvcm   vcmc  0 cparasitic c=10f
+XCwvgb   vgbc  0 cparasitic c=10f
 XCwvbn   vbn   0 cparasitic c=10f
-XCwreps  reps  0 cparasitic c=30f
+XCwreps  reps  0 cparasitic c=10f
 
 * ==============================================================================
 * Transconductor probe
@@ -176,7 +176,7 @@ RSTEP  step_node 0 1meg
 RMODE  mode_node 0 1meg
 
 .save v(tp) v(o1p) v(o1m) v(o2p) v(o2m) v(flo_node) v(step_node) v(mode_node)
-.save v(vddgc) v(vcmc) v(vgbc) i(vgm) i(vpop) i(vpom) v(s1ip) v(xcore.xbank1.g1)
+.save v(vddgc) v(vcmc) v(vgbc) i(vgm) i(vpop) i(vpom) v(s1ip) v(xcore.xbank1_g1)
 
 .tran 20p {tsettle+twindow} {tsettle} 20p
 
@@ -216,7 +216,7 @@ let pgm_mw = 1e3*energy[last]/(time[last] - time[0])
 echo "gm_power_mw = $&pgm_mw"
 let vbb = mean(v(s1ip))
 echo "baseband_dc_v = $&vbb"
-let gate = v(xcore.xbank1.g1)
+let gate = v(xcore.xbank1_g1)
 let gate_high_v = vecmax(gate)
 let gate_low_v = vecmin(gate)
 let gate_channel_v = vecmax(gate) - vbb

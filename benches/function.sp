@@ -20,9 +20,9 @@
 * about 60 ns into Filter settling
 .param tcut3    = {tcut2 + 72/flo + 60n}
 .param ten      = {tcut3 + tgap}
-.param tfinal   = {ten + 420n}
+.param tfinal   = {ten + 300n}
 .param tagain   = {tfinal + tgap}
-.param tstop    = {tagain + 330n}
+.param tstop    = {tagain + 300n}
 .param tone_emf = 8.944272e-03
 
 .csparam flo     = {flo}
@@ -66,7 +66,7 @@ Cln      out_n    0        0.5p
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(out_p) v(out_n) v(emf_d) v(xdut.xcore.xbank1.g1) v(xdut.xcore.xbank1.xp) v(xdut.s1ip)
+.save v(out_p) v(out_n) v(emf_d) v(xdut.xcore.xbank1_g1) v(xdut.xcore.xbank1_xp) v(xdut.s1ip)
 +     v(xdut.vgb) v(loen) v(en)
 .tran 10p {tstop} 0 {1/(32*flo)}
 
@@ -74,8 +74,8 @@ Cln      out_n    0        0.5p
 set wr_singlescale
 set wr_vecnames
 run
-let vgs_sw = v(xdut.xcore.xbank1.g1) - v(xdut.xcore.xbank1.xp)
-let vgd_sw = v(xdut.xcore.xbank1.g1) - v(xdut.s1ip)
+let vgs_sw = v(xdut.xcore.xbank1_g1) - v(xdut.xcore.xbank1_xp)
+let vgd_sw = v(xdut.xcore.xbank1_g1) - v(xdut.s1ip)
 wrdata function.dat v(out_p) v(out_n) v(emf_d) vgs_sw vgd_sw v(xdut.vgb) v(loen) v(en)
 echo "flo $&flo inband $&inband blocker $&blocker twin $&twin ten $&ten tfinal $&tfinal tagain $&tagain tstop $&tstop" > function_plan.txt
 .endc

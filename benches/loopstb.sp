@@ -42,12 +42,12 @@ Vlpg     vddg     vddgs    0
 Vlpb     vgb      vgbs     0
 
 * wire loads of npf_top
-XCwlo1   lo1      0        cparasitic c=25f
-XCwlo2   lo2      0        cparasitic c=25f
-XCwlo3   lo3      0        cparasitic c=25f
-XCwlo4   lo4      0        cparasitic c=25f
-XCwloc   loc      0        cparasitic c=25f
-XCwenb   enb      0        cparasitic c=30f
+XCwlo1   lo1      0        cparasitic c=10f
+XCwlo2   lo2      0        cparasitic c=10f
+XCwlo3   lo3      0        cparasitic c=10f
+XCwlo4   lo4      0        cparasitic c=10f
+XCwloc   loc      0        cparasitic c=10f
+XCwenb   enb      0        cparasitic c=10f
 XCwo1p   o1p      0        cparasitic c=15f
 XCwo1m   o1m      0        cparasitic c=15f
 XCwo2p   o2p      0        cparasitic c=15f
@@ -56,11 +56,11 @@ XCwinp   in_p     0        cparasitic c=20f
 XCwinn   in_n     0        cparasitic c=20f
 XCwoutp  out_p    0        cparasitic c=20f
 XCwoutn  out_n    0        cparasitic c=20f
-XCwvddg  vddg     0        cparasitic c=30f
-XCwvcm   vcm      0        cparasitic c=30f
-XCwvgb   vgb      0        cparasitic c=30f
+XCwvddg  vddg     0        cparasitic c=10f
+XCwvcm   vcm      0        cparasitic c=10f
+XCwvgb   vgb      0        cparasitic c=10f
 XCwvbn   vbn      0        cparasitic c=10f
-XCwreps  reps     0        cparasitic c=30f
+XCwreps  reps     0        cparasitic c=10f
 
 Clp      out_p    0        0.5p
 Cln      out_n    0        0.5p

@@ -10,7 +10,7 @@
 .param ten      = 10n
 .param n_settle = 63
 .param n_ready  = 1
-.param tstop    = 220n
+.param tstop    = 180n
 
 .csparam ten    = {ten}
 

@@ -108,14 +108,4 @@ XC2Q22  S2QM  S2QP  cap_cmim w=26.3u l=26.3u
 XC2Q23  S2QM  S2QP  cap_cmim w=26.3u l=26.3u
 XC2Q24  S2QM  S2QP  cap_cmim w=26.3u l=26.3u
 
-* bottom plate and wiring
-XCwS1IP S1IP VSS cparasitic c=60f
-XCwS1IM S1IM VSS cparasitic c=60f
-XCwS1QP S1QP VSS cparasitic c=60f
-XCwS1QM S1QM VSS cparasitic c=60f
-XCwS2IP S2IP VSS cparasitic c=60f
-XCwS2IM S2IM VSS cparasitic c=60f
-XCwS2QP S2QP VSS cparasitic c=60f
-XCwS2QM S2QM VSS cparasitic c=60f
-
 .ends npf_cbb

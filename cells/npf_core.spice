@@ -92,17 +92,4 @@ XMRCL  REPO ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ power-down clamp
 * ------------------------------------------------------------------------------
 XCBB  S1IP S1IM S1QP S1QM S2IP S2IM S2QP S2QM VSS npf_cbb
 
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-XCwIN_P  IN_P VSS cparasitic c=30f
-XCwIN_N  IN_N VSS cparasitic c=30f
-XCwO1P   O1P  VSS cparasitic c=15f
-XCwO1M   O1M  VSS cparasitic c=15f
-XCwO2P   O2P  VSS cparasitic c=15f
-XCwO2M   O2M  VSS cparasitic c=15f
-XCwCP1   CP1  VSS cparasitic c=10f
-XCwCP2   CP2  VSS cparasitic c=10f
-XCwREPS  REPS VSS cparasitic c=20f
-
 .ends npf_core

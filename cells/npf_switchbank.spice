@@ -85,20 +85,4 @@ XMPPIM  IM  PREB  VCM VCM sg13_lv_pmos w=10u l=0.13u ng=2
 XMPPQP  QP  PREB  VCM VCM sg13_lv_pmos w=10u l=0.13u ng=2
 XMPPQM  QM  PREB  VCM VCM sg13_lv_pmos w=10u l=0.13u ng=2
 
-* ------------------------------------------------------------------------------
-* Wiring
-* ------------------------------------------------------------------------------
-XCwXP  XP  VSS cparasitic c=40f
-XCwXN  XN  VSS cparasitic c=40f
-XCwIP  IP  VSS cparasitic c=20f
-XCwIM  IM  VSS cparasitic c=20f
-XCwQP  QP  VSS cparasitic c=20f
-XCwQM  QM  VSS cparasitic c=20f
-XCwOP  OP  VSS cparasitic c=20f
-XCwOM  OM  VSS cparasitic c=20f
-XCwG1  G1  VSS cparasitic c=10f
-XCwG2  G2  VSS cparasitic c=10f
-XCwG3  G3  VSS cparasitic c=10f
-XCwG4  G4  VSS cparasitic c=10f
-
 .ends npf_switchbank

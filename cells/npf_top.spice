@@ -16,14 +16,15 @@ Xcore    VSS VDDG VGB VCM PRED PREBD ENB IN_P IN_N LO1 LO2 LO3 LO4 LOC
 Xout     VDD VSS VBN O1P O1M O2P O2M OUT_P OUT_N npf_outstage
 
 * wire loads between blocks
-* LO lines run about 150 um from the drivers across both banks
-XCwlo1   LO1   VSS cparasitic c=25f
-XCwlo2   LO2   VSS cparasitic c=25f
-XCwlo3   LO3   VSS cparasitic c=25f
-XCwlo4   LO4   VSS cparasitic c=25f
-XCwloc   LOC   VSS cparasitic c=25f
-* gate clamp enable across both banks
-XCwenb   ENB   VSS cparasitic c=30f
+* LO lines from the drivers to the core's top edge, about 50 um; the
+* core's extraction holds their runs to both banks
+XCwlo1   LO1   VSS cparasitic c=10f
+XCwlo2   LO2   VSS cparasitic c=10f
+XCwlo3   LO3   VSS cparasitic c=10f
+XCwlo4   LO4   VSS cparasitic c=10f
+XCwloc   LOC   VSS cparasitic c=10f
+* gate clamp enable to the core's edge
+XCwenb   ENB   VSS cparasitic c=10f
 * read-back lines to the output stage, about 100 um each
 XCwo1p   O1P   VSS cparasitic c=15f
 XCwo1m   O1M   VSS cparasitic c=15f
@@ -34,11 +35,11 @@ XCwinp   IN_P  VSS cparasitic c=20f
 XCwinn   IN_N  VSS cparasitic c=20f
 XCwoutp  OUT_P VSS cparasitic c=20f
 XCwoutn  OUT_N VSS cparasitic c=20f
-* bias rails across the core
-XCwvddg  VDDG  VSS cparasitic c=30f
-XCwvcm   VCM   VSS cparasitic c=30f
-XCwvgb   VGB   VSS cparasitic c=30f
+* bias rails from the bias block to the core's edge
+XCwvddg  VDDG  VSS cparasitic c=10f
+XCwvcm   VCM   VSS cparasitic c=10f
+XCwvgb   VGB   VSS cparasitic c=10f
 XCwvbn   VBN   VSS cparasitic c=10f
-XCwreps  REPS  VSS cparasitic c=30f
+XCwreps  REPS  VSS cparasitic c=10f
 
 .ends npf_top

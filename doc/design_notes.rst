@@ -358,6 +358,44 @@ repository. None comes from the model or an extracted layout.
    current was missing, because .save limits the vectors that an op keeps
    as well as those of the transient. The probe currents are now saved too.
 
+5.11 Smooth bench clock, second look
+   The reference of 5.9 was driven by the pulse source, so that comparison
+   measured the change of stimulus (CLK2X edges about 2 ps apart) rather
+   than the time step. The response follows the clock's edges by that much,
+   as it would follow any real clock source. Every transient bench now takes
+   its clock from the smooth source, whose edges set no breakpoints, and the
+   references of 5.14 were run with the same source. On the extracted core at tt and 800 MHz it
+   took a response run from 244,558 to 219,844 iterations, with every tone
+   within 0.009 dB in band and 0.05 dB at +/-150 MHz of the run with the
+   pulse source (scratch copies of resp with ngspice's rusage).
+
+5.12 Shorter benches for the CI budget
+   The wake-up burst and the re-enabled burst of the function bench last
+   300 ns (they lasted 420 and 330 ns), which leaves 150 ns of settled gain
+   after the slowest wake-up at every corner. The start-up bench stops
+   170 ns after enable, 20 ns past the row's limit. The clock generator
+   bench spends 10 ns in power-down before the sweep burst (it spent
+   115 ns, a third of the run's time points) and sweeps the clock to
+   2 GHz instead of 4.5 GHz, where the time steps are shortest. A divider
+   that still divides at the top of the sweep reads 2 GHz.
+
+5.13 Early LOEN in the response bench refused
+   A Settle count of 30 ns with the window 55 ns earlier would have saved
+   11% of each response run. At tt and 800 MHz it moved every tone by less
+   than 0.03 dB, but at ss_cold and 1 GHz it moved the in-band tones by up
+   to 0.54 dB and the bandwidth from 17.94 to 18.38 MHz, because the bias
+   has not settled when the window opens (scratch copies of resp, schematic).
+   The response bench keeps its 85 ns Settle.
+
+5.14 Sparse solver and tolerance check
+   KLU in place of the default sparse solver cuts the matrix factor time of
+   a response run from 85 to 37 s of about 900 s, with every tone within
+   0.006 dB in band and 0.06 dB at +/-150 MHz (resp at tt, 800 MHz,
+   schematic). An .options line inside a deck does not reach xtrtol: a
+   deck with xtrtol=4 gave the same iteration count as the configuration's
+   xtrtol=3, so the time-step options live only in the configuration.
+   RESULT_REFERENCE
+
 6 Whole macro at the corners
 ==============================================================================
 
@@ -506,3 +544,77 @@ resp.
      - 3.73 / 2.83 dB
 
 No block stopped working at a crossing, and none missed a row's limit there.
+
+8 Drawn core
+==============================================================================
+
+The core is drawn by layout/section.py (one switch bank with its two
+transconductors), layout/cbb.py (the C_d array) and layout/core.py (the top
+cell, the VDDG replica and the gate charge compensation). signoff/npf_core.toml
+checks it with the kit's DRC deck, Magic and netgen, and simulates its
+extraction in the capacitance bench.
+
+8.1 Section 2 is no mirror image electrically
+   The transconductors of section 2 run the polyphase rotation the other
+   way (XGM2IQ takes I to -Q), so the mirrored section cell matches the
+   schematic only with LO2 and LO4, and QP and QM, exchanged at its pins.
+   LO1 and LO3 reach both sections by exact mirror routes. LO2 and LO4 are
+   split at the midpoint of their two section pins, 8 um off the centre
+   line, so each still has equal branches.
+
+8.2 Every finger extracted as a device
+   Magic lists each finger as its own transistor, 1,381 MOS in the core
+   against 137 in the schematic, which would make every whole-circuit run
+   several times slower. scripts/merge_fingers.py puts the fingers of each
+   parallel group back into the schematic's devices, with the junction
+   areas and perimeters summed, and keeps the 16 replica units of each kind
+   as 16 devices because each takes its own mismatch draw. The benches
+   simulate that netlist, and signoff matches it against the schematic.
+
+8.3 Inner nets of the extracted core
+   The extracted core is flat, so a probe of a switch gate reads
+   xcore.xbank1_g1 rather than xcore.xbank1.g1. The clock generator,
+   function and core benches probe the flat names, so a run of those
+   benches on the core's schematic (signoff sim --schematic) needs the
+   dotted names back.
+
+8.4 Wire loads against the estimates
+   The extraction holds 7.5 pF of wiring. Each baseband net carries about
+   420 fF to the rest of the core against the 60 fF estimated in the
+   schematic, and P and M of one C_d couple by 270 fF, in parallel with
+   C_d. The LO lines inside the core carry 140 to 158 fF (LO1 the most,
+   because its section pins lie outermost). At tt and 800 MHz the extracted
+   core narrows the 3-dB band from 27.4 to 25.9 MHz and raises the gain from
+   2.63 to 2.70 dB against the schematic with its estimated wire loads.
+
+8.5 Area
+   The first floorplan measured 820 by 499 um (0.41 mm2), because the
+   sections (179 by 137 um) sat low beside the 338 um array and left about
+   0.13 mm2 empty above them. Each section now stacks its four phase units,
+   its series capacitors and its transconductors in a column 60 um wide and
+   365 um tall, and the core measures 572 by 489 um (0.28 mm2). The plan's
+   budget of 0.15 mm2 is nearly filled by the C_d array alone (96 units and
+   44 dummies at 28.5 by 34.3 um, 438 by 338 um), so it stands as a stretch
+   row of the core's configuration.
+
+8.6 Metal density
+   The array's Metal5 covers 80.5% of its area against the 60% maximum of
+   the kit's density rule for Metal5, and Metal4 7.6% against a 35%
+   minimum. signoff runs density rules only on a finished tile, which the
+   core is not, so the density is to be resolved with fill and slots when
+   the macro is tiled.
+
+8.7 Phase gap narrowed by the LO wiring
+   In the first floorplan the LO lines inside the core carried 140 to
+   158 fF, which the schematic's estimate had not held, and the gate edge
+   at 1 GHz slowed from 44 to 54 ps at tt. The least gap at VGB + 50 mV
+   fell from 8.7 to 3.6 ps at tt and from 6.8 to 2.4 ps at ff_hot at 1 GHz,
+   and at tt with a 1.32 V supply to 0.3 ps (bench clkgen, extracted core).
+   The smallest gap was always the one after LO1, whose branches were the
+   longest. The top level's estimates for the LO lines, ENB and the bias
+   rails had counted their runs across both banks, which the extraction
+   now holds, so they were cut to the 50 um from the drivers and the bias
+   block to the core's edge (10 fF each). With those and the compact
+   floorplan of 8.5 the LO lines carry 122 to 140 fF inside the core and
+   the gaps read 5.7 ps at tt, 4.1 ps at ff_hot and 2.2 ps at tt with
+   1.32 V.
