@@ -394,7 +394,11 @@ repository. None comes from the model or an extracted layout.
    schematic). An .options line inside a deck does not reach xtrtol: a
    deck with xtrtol=4 gave the same iteration count as the configuration's
    xtrtol=3, so the time-step options live only in the configuration.
-   RESULT_REFERENCE
+   At ss_cold and 1 GHz on the extracted core the two solvers' runs
+   differed by up to 0.12 dB in band and 1.0 dB at +150 MHz, so at that
+   corner the stopband tones are resolved to about 1 dB only. A reference
+   run there at a fixed 1 ps step was started and stopped unfinished, so
+   which of the two is closer is not known.
 
 6 Whole macro at the corners
 ==============================================================================
