@@ -583,13 +583,16 @@ extraction in the capacitance bench.
    dotted names back.
 
 8.4 Wire loads against the estimates
-   The extraction holds 7.5 pF of wiring. Each baseband net carries about
-   420 fF to the rest of the core against the 60 fF estimated in the
-   schematic, and P and M of one C_d couple by 270 fF, in parallel with
-   C_d. The LO lines inside the core carry 140 to 158 fF (LO1 the most,
-   because its section pins lie outermost). At tt and 800 MHz the extracted
-   core narrows the 3-dB band from 27.4 to 25.9 MHz and raises the gain from
-   2.63 to 2.70 dB against the schematic with its estimated wire loads.
+   The final floorplan's extraction holds 7.38 pF of wiring (pex of
+   signoff/npf_core.toml). In its capacitance bench at tt each baseband net
+   carries 1,316 fF to the rest of the core against 821 fF in the schematic,
+   which held a 60 fF estimate, and each C_d reads 25.43 pF against
+   25.11 pF, because P and M couple through their wiring. The LO lines
+   inside the core carry 122 to 140 fF and each switch gate 53 to 55 fF
+   against a 10 fF estimate (extracted netlist). On the first floorplan's
+   extraction the response at tt and 800 MHz narrowed from 27.4 to 25.9 MHz
+   and its gain rose from 2.63 to 2.70 dB against the schematic with its
+   estimated wire loads (bench resp, scratch output folders).
 
 8.5 Area
    The first floorplan measured 820 by 499 um (0.41 mm2), because the
