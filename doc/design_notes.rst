@@ -370,9 +370,16 @@ repository. None comes from the model or an extracted layout.
    pulse source (scratch copies of resp with ngspice's rusage).
 
 5.12 Shorter benches for the CI budget
-   The wake-up burst and the re-enabled burst of the function bench last
-   300 ns (they lasted 420 and 330 ns), which leaves 150 ns of settled gain
-   after the slowest wake-up at every corner. The start-up bench stops
+   The wake-up burst and the re-enabled burst of the function bench were
+   cut from 420 and 330 ns to 300 ns, on the reasoning that 150 ns of
+   settled gain would follow the slowest wake-up. That failed: in the
+   clean-clone CI run of commit a085257 the function bench's measurement
+   refused all three corners with "gain is not settled at the end of the
+   burst", because its settling check looks at the last span of the burst
+   and the gain still moved by more than 0.2 dB there. Fix: both bursts
+   are back at 420 and 330 ns, the lengths of the last run that passed
+   (ebb6600); a shorter burst waits for a run that shows the check met at
+   every corner. The start-up bench stops
    170 ns after enable, 20 ns past the row's limit. The clock generator
    bench spends 10 ns in power-down before the sweep burst (it spent
    115 ns, a third of the run's time points) and sweeps the clock to
