@@ -20,9 +20,9 @@
 * about 60 ns into Filter settling
 .param tcut3    = {tcut2 + 72/flo + 60n}
 .param ten      = {tcut3 + tgap}
-.param tfinal   = {ten + 420n}
+.param tfinal   = {ten + 300n}
 .param tagain   = {tfinal + tgap}
-.param tstop    = {tagain + 330n}
+.param tstop    = {tagain + 300n}
 .param tone_emf = 8.944272e-03
 
 .csparam flo     = {flo}

@@ -4,9 +4,12 @@
 
 .param flo      = 8e8
 * 2 MHz steps resolve the passband ripple at 400 MHz; 3.33 MHz steps hold
-* the gain and rejection tones at 800 MHz and 1 GHz in a shorter window
+* the gain and rejection tones at 800 MHz and 1 GHz in a shorter window.
+* The tones sit 2 steps apart, so half a step's period holds whole periods
+* of every difference between them; the measurement fits the fLO lines,
+* which fall half a bin from the tones, together with the tones.
 .param step     = {flo < 6e8 ? 2e6 : 1e7/3}
-.param twin     = {1/step}
+.param twin     = {1/(2*step)}
 .param ten      = 5n
 * PRE is released about 85 ns after enable, once the bias has settled
 .param n_settle = {ceil(85e-9*flo/4)}

@@ -371,20 +371,33 @@ repository. None comes from the model or an extracted layout.
 
 5.12 Shorter benches for the CI budget
    The wake-up burst and the re-enabled burst of the function bench were
-   cut from 420 and 330 ns to 300 ns, on the reasoning that 150 ns of
-   settled gain would follow the slowest wake-up. That failed: in the
-   clean-clone CI run of commit a085257 the function bench's measurement
-   refused all three corners with "gain is not settled at the end of the
-   burst", because its settling check looks at the last span of the burst
-   and the gain still moved by more than 0.2 dB there. Fix: both bursts
-   are back at 420 and 330 ns, the lengths of the last run that passed
-   (ebb6600); a shorter burst waits for a run that shows the check met at
-   every corner. The start-up bench stops
-   170 ns after enable, 20 ns past the row's limit. The clock generator
-   bench spends 10 ns in power-down before the sweep burst (it spent
-   115 ns, a third of the run's time points) and sweeps the clock to
-   2 GHz instead of 4.5 GHz, where the time steps are shortest. A divider
-   that still divides at the top of the sweep reads 2 GHz.
+   cut from 420 and 330 ns to 300 ns. In the clean-clone CI run of commit
+   a085257 the function bench's measurement then refused all three corners
+   with "gain is not settled at the end of the burst", and the bursts were
+   put back at 420 and 330 ns. That did not help: a single function run at
+   tt on the extracted core with the longer bursts failed the same way. The
+   gain read by the 40 ns sliding fit rippled by 0.5 dB with a 100 ns
+   period for the whole burst. Cause: the extracted core's output holds a
+   line at fLO 29 dB below the in-band tone (the read-back of the baseband
+   offsets; 0.21 mV at tt), 10 MHz from the in-band tone, and a 40 ns span
+   cannot resolve two lines 10 MHz apart, so the line beat with the tone.
+   The schematic's line was weaker. Fix: the measurement takes the fLO
+   line out of each burst at its settled level, fitted over the burst's
+   last 100 ns, and refuses a line stronger than -20 dBc, where the part
+   of a growing line left during the rise could move the reading by more
+   than 0.1 dB. On the same record the gain then stayed within 0.01 dB
+   over the last 50 ns, and the wake read 130.5 ns (tests/test_function.py
+   holds a steady and a growing line 29 dB down). With the fix the bursts
+   are 300 ns again: at ss_cold, the slowest corner, the function bench
+   read a wake of 143.4 ns in both bursts and an fLO line of -32.1 dBc
+   (scratch copy of function, extracted core).
+
+   The start-up bench stops 170 ns after enable, 20 ns past the row's
+   limit. The clock generator bench spends 10 ns in power-down before the
+   sweep burst (it spent 115 ns, a third of the run's time points) and
+   sweeps the clock to 2 GHz instead of 4.5 GHz, where the time steps are
+   shortest. A divider that still divides at the top of the sweep reads
+   2 GHz.
 
 5.13 Early LOEN in the response bench refused
    A Settle count of 30 ns with the window 55 ns earlier would have saved
@@ -406,6 +419,31 @@ repository. None comes from the model or an extracted layout.
    corner the stopband tones are resolved to about 1 dB only. A reference
    run there at a fixed 1 ps step was started and stopped unfinished, so
    which of the two is closer is not known.
+
+5.15 Response window of half a step's period
+   The response bench's window was one period of the tone step (300 ns at
+   800 MHz and 1 GHz, 500 ns at 400 MHz), a third to two fifths of each
+   run. The tones sit at odd multiples of the step from fLO, so every
+   difference between two tones is an even multiple, and half the window
+   still holds whole periods of all of them; only the lines at fLO and its
+   harmonics, which carry the read-back's offset and the clock, then fall
+   half a bin from the nearest tones and leak into them (the fLO line is
+   0.1 to 0.3 mV against some 6 mV of in-band tone). The measurement now
+   fits the tones about fLO, 2 fLO and 3 fLO and the three fLO lines by
+   least squares over the window instead of reading coherent bins. Full
+   records of the old length (extracted core, scratch copies of resp) were
+   read with the first half of their window and compared with the whole:
+   at tt, 800 MHz every in-band tone within 0.04 dB and each blocker within
+   0.1 dB; at ff_hot, 400 MHz the ripple 0.66 against 0.64 dB; at ss_cold
+   the gain 0.10 to 0.12 dB lower, the bandwidth within 0.24 MHz and the
+   rejection within 0.5 dB at 400 MHz, 800 MHz and 1 GHz. At ss_cold the
+   two halves of the old window differ from each other by as much, so that
+   is what the shorter window resolves there. A fit with a linear drift of
+   the fLO line as well was worse conditioned and moved the tones by
+   several dB. Each response run now has about two thirds of the time
+   points (24,993 against 36,870 at tt, 800 MHz). The read-back products
+   at 2 fLO, which lie 50 to 60 dB below the tones, are resolved to a few
+   dB only in the shorter window.
 
 6 Whole macro at the corners
 ==============================================================================

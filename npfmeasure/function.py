@@ -15,6 +15,11 @@ PLAN   = "function_plan.txt"
 STRIDE = 1e-9
 SPAN   = 40e-9
 SETTLED_SPAN = 50e-9
+# The fLO line is taken out at its settled level (without_flo_line). If it
+# grew with the tone, a line 20 dB below the tone leaves at most a tenth of
+# itself near the 1 dB point, 0.1 dB, a fraction of a nanosecond on the rise.
+# A stronger line is refused rather than read.
+FLO_LINE_MAX_DBC = -20.0
 
 
 def tone_basis(offsets, freq, neighbours):
@@ -61,6 +66,25 @@ def sliding_gain(time, out, emf_peak, freq, neighbours, start, stop, span=SPAN):
     centres = grid[firsts] + (width - 1) / 2 * spacing
     with np.errstate(divide="ignore"):
         return centres, 20 * np.log10(2 * amplitude / emf_peak)
+
+
+def without_flo_line(time, out, flo, start, stop, length):
+    """The output with its settled fLO line taken out inside (start, stop].
+
+    The read-back turns the baseband offsets into a line at fLO, 10 MHz from
+    the in-band tone, which a 40 ns span cannot resolve: left in, it beats
+    with the tone and the gain reading ripples by some 0.3 dB at 10 MHz. The
+    line is steady once the burst has settled, so its phasor is taken over
+    the last window of the burst, where the tones fit whole periods, and its
+    sinusoid is taken out of the whole burst. Before the line is fully
+    there, what is taken out is too large by the missing part, which moves
+    the reading only while the tone is still far below its final level.
+    """
+    line = phasors(time, out, stop - length, length, [flo])[0]
+    inside = (time > start) & (time <= stop)
+    cleaned = out.copy()
+    cleaned[inside] -= np.real(line * np.exp(2j * np.pi * flo * (time[inside] - (stop - length))))
+    return cleaned
 
 
 def wake_time(centres, gains_db, enable):
@@ -123,13 +147,22 @@ def analyse(record, plan):
     if np.any(np.abs(emf_tones) <= 0):
         raise MeasureError("a source tone is missing from the EMF record")
     final = 20 * np.log10(np.abs(out_tones[:2]) / (np.abs(emf_tones) / 2))
-    # the wake fit leaves the fLO line out, so its level says how far the
-    # reading can be trusted
+    # the wake fit takes the fLO line out at its settled level, so its level
+    # says how far the reading can be trusted
     flo_line = 20 * np.log10(max(np.abs(out_tones[2]), 1e-15) / np.abs(out_tones[0]))
 
+    line_again = phasors(time, out, end - length, length, [inband, flo])
+    line_again = 20 * np.log10(max(np.abs(line_again[1]), 1e-15) / np.abs(line_again[0]))
+    if max(flo_line, line_again) > FLO_LINE_MAX_DBC:
+        raise MeasureError(
+            f"the fLO line, {max(flo_line, line_again):.1f} dBc at the end of a burst, is too "
+            f"strong to read the wake beside it (at most {FLO_LINE_MAX_DBC:g} dBc)")
+
     neighbours = [2 * flo - inband, blocker]
-    centres, gains = sliding_gain(time, out, np.abs(emf_tones[0]), inband, neighbours, enable, stop)
-    centres_again, gains_again = sliding_gain(time, out, np.abs(emf_tones[0]), inband, neighbours,
+    cleaned = without_flo_line(time, out, flo, enable, stop, length)
+    cleaned = without_flo_line(time, cleaned, flo, again, end, length)
+    centres, gains = sliding_gain(time, cleaned, np.abs(emf_tones[0]), inband, neighbours, enable, stop)
+    centres_again, gains_again = sliding_gain(time, cleaned, np.abs(emf_tones[0]), inband, neighbours,
                                               again, end)
 
     level = 0.5 * record["v(en)"].max()

@@ -9,7 +9,7 @@ from scipy.interpolate import CubicSpline
 
 from . import tones
 from .records import MeasureError, read_plan, read_record, report, run_dir
-from .spectrum import mean_value, phasors
+from .spectrum import fitted_phasors, mean_value
 
 RECORD = "resp.dat"
 PLAN   = "resp_plan.txt"
@@ -48,19 +48,40 @@ def ripple(freqs, gains_db, edge_low, edge_high):
     return float(min(curve[first], curve[last]) - curve[first:last + 1].min())
 
 
+# read-back families fitted together: the tones about fLO, 2 fLO and 3 fLO
+HARMONICS = (1, 2, 3)
+
+
 def analyse(record, plan):
+    """Figures from one least-squares fit of every line over the window.
+
+    The tones sit at odd multiples of the step from fLO and the blockers at
+    150 MHz, an odd multiple too, so a window of half a step's period holds
+    whole periods of every difference between tones. The lines at fLO and
+    its harmonics (the read-back offset and the clock) then fall half a bin
+    from the nearest tones, so they are fitted with the tones rather than
+    left to leak into them.
+    """
     try:
         step = tones.snap(plan["step"])
         offsets = np.array(tones.offsets(step))
     except ValueError as error:
         raise MeasureError(str(error)) from None
-    flo, start, length = plan["flo"], plan["tstart"], 1 / step
-    freqs = flo + offsets
+    flo, start, length = plan["flo"], plan["tstart"], plan["twin"]
+    halves = 2 * step * length
+    if abs(halves - round(halves)) > 1e-4 or round(halves) < 1:
+        raise MeasureError(
+            f"a {length * 1e9:.4g} ns window holds no whole number of half periods of "
+            f"the {step / 1e6:g} MHz step")
+    lines = [harmonic * flo + offset for harmonic in HARMONICS for offset in offsets]
+    lines += [harmonic * flo for harmonic in HARMONICS]
+    count = len(offsets)
 
     out = record["v(out_p)"] - record["v(out_n)"]
     emf = record["v(emf_d)"]
-    out_tones = phasors(record["time"], out, start, length, freqs)
-    emf_tones = phasors(record["time"], emf, start, length, freqs)
+    out_lines, emf_lines = fitted_phasors(record["time"], [out, emf], start, length, lines)
+    emf_tones = emf_lines[:count]
+    out_tones = out_lines[:count]
     if np.any(np.abs(emf_tones) < 0.5 * tones.emf_peak()):
         raise MeasureError("a source tone is missing from the EMF record")
     gains_db = 20 * np.log10(np.abs(out_tones) / (np.abs(emf_tones) / 2))
@@ -82,11 +103,11 @@ def analyse(record, plan):
     # in-band output tone
     strongest = np.abs(out_tones[passband]).max()
     products = {}
-    for harmonic in (2, 3):
-        levels = np.abs(phasors(record["time"], out, start, length, harmonic * flo + band_freqs))
-        products[harmonic] = 20 * np.log10(levels.max() / strongest)
+    for index, harmonic in enumerate(HARMONICS[1:], start=1):
+        family = out_lines[index * count:(index + 1) * count][passband]
+        products[harmonic] = 20 * np.log10(np.abs(family).max() / strongest)
 
-    centre_bin = np.abs(phasors(record["time"], out, start, length, [flo])[0])
+    centre_bin = np.abs(out_lines[len(HARMONICS) * count])
     supply = mean_value(record["time"], record["i(vdd)"], start, length)
 
     return {

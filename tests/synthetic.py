@@ -27,10 +27,12 @@ def time_grid(flo, stop, seed=1):
 
 
 def resp_record(flo, step, response, settle=100e-9, centre_bin=0.0, centre_phase=0.0,
-                supply_amps=-10e-3, products=()):
+                supply_amps=-10e-3, products=(), twin=None):
+    """A settled response record; the window is half a step's period, as the deck's."""
+    twin = 1 / (2 * step) if twin is None else twin
     offsets = np.array(tones.offsets(step))
     phases = np.array(tones.schroeder_phases(len(offsets)))
-    stop = settle + 1 / step
+    stop = settle + twin
     time = time_grid(flo, stop)
     emf = np.zeros_like(time)
     out = np.zeros_like(time)
@@ -50,7 +52,7 @@ def resp_record(flo, step, response, settle=100e-9, centre_bin=0.0, centre_phase
         "v(emf_d)": emf,
         "i(vdd)": np.full_like(time, supply_amps),
     }
-    plan = {"flo": flo, "step": step, "tstart": settle, "twin": 1 / step, "vdd": 1.2}
+    plan = {"flo": flo, "step": step, "tstart": settle, "twin": twin, "vdd": 1.2}
     return record, plan
 
 

@@ -114,10 +114,12 @@ def test_selectivity_and_gain():
 
 
 # A component on fLO that grows with the wake, larger than the in-band signal,
-# moved the reading of a 200 ns window by 4 to 8 ns. The 12.5 ns window
-# passes a component 10 MHz away, so both leaks below now leave a ripple that
-# the settling test refuses. Both stay listed as misses.
-@pytest.mark.xfail(strict=True, reason="a growing fLO leak above the signal is refused as unsettled")
+# moved the reading of a 200 ns window by 4 to 8 ns. The 40 ns span passes a
+# component 10 MHz away, so the line is taken out at its settled level; a
+# line that grew with the tone is then over-corrected during the rise, and
+# one stronger than -20 dBc is refused. The two cases below, at +1 and
+# -9.5 dBc, are refused, and stay listed as misses.
+@pytest.mark.xfail(strict=True, reason="a growing fLO leak above the signal is refused as too strong")
 @pytest.mark.parametrize("sign", [1, -1])
 def test_growing_leak_on_flo_leaves_wake(sign):
     clean = function.analyse(*burst(ramp(50e-9, 250e-9)))
@@ -126,7 +128,7 @@ def test_growing_leak_on_flo_leaves_wake(sign):
     assert dirty["selectivity_db"] == pytest.approx(clean["selectivity_db"], abs=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="an fLO leak of a third of the signal is refused as unsettled")
+@pytest.mark.xfail(strict=True, reason="an fLO leak of a third of the signal is refused as too strong")
 @pytest.mark.parametrize("sign", [1, -1])
 def test_small_growing_leak_on_flo(sign):
     clean = function.analyse(*burst(ramp(50e-9, 250e-9)))
@@ -142,8 +144,29 @@ def test_slight_growing_leak_on_flo(sign):
     assert dirty["wake_ns"] == pytest.approx(clean["wake_ns"], abs=3.5)
 
 
+# The extracted core reads an fLO line about 29 dB below the in-band tone at
+# tt, which left a 0.5 dB ripple at 10 MHz on the gain before it was taken out.
+@pytest.mark.parametrize("sign", [1, -1])
+def test_growing_flo_line_of_extracted_level(sign):
+    clean = function.analyse(*burst(ramp(50e-9, 250e-9)))
+    dirty = function.analyse(*burst(ramp(50e-9, 250e-9), flo_leak=sign * 2.2e-4))
+    assert dirty["wake_ns"] == pytest.approx(clean["wake_ns"], abs=1.0)
+    assert dirty["wake_again_ns"] == pytest.approx(clean["wake_again_ns"], abs=1.0)
+
+
+def test_steady_flo_line_of_extracted_level():
+    record, plan = burst(exponential(40e-9, 20e-9))
+    clean = function.analyse(record, plan)
+    out = record["v(out_p)"] - record["v(out_n)"]
+    out = out + 2.2e-4 * np.cos(2 * np.pi * FLO * record["time"] + 0.7)
+    record["v(out_p)"], record["v(out_n)"] = 0.9 + out / 2, 0.9 - out / 2
+    dirty = function.analyse(record, plan)
+    assert dirty["wake_ns"] == pytest.approx(clean["wake_ns"], abs=1.0)
+    assert dirty["flo_line_dbc"] == pytest.approx(20 * np.log10(2.2e-4 / (EMF / 2)), abs=0.2)
+
+
 def test_leak_on_flo_is_refused_not_misread():
-    with pytest.raises(MeasureError, match="not settled"):
+    with pytest.raises(MeasureError, match="too strong"):
         function.analyse(*burst(ramp(50e-9, 250e-9), flo_leak=1.5e-3))
 
 

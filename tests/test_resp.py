@@ -141,7 +141,7 @@ def test_step_printed_to_six_digits():
         return flat_top(offset, 8e6, 8e6, gain_db=2.0)
     record, plan = resp_record(FLO, 1e7 / 3, response)
     plan["step"] = 3.33333e6
-    plan["twin"] = 3e-7
+    plan["twin"] = 1.5e-7
     figures = resp.analyse(record, plan)
     assert figures["gain_db"] == pytest.approx(2.0, abs=0.2)
     assert figures["bw_mhz"] == pytest.approx(2 * math.sqrt(2) * 8, abs=0.6)
@@ -187,3 +187,21 @@ def test_read_back_products():
     clean = resp.analyse(*resp_record(FLO, STEP, response))
     assert clean["hd2_dbc"] < -60 and clean["hd3_dbc"] < -60
     assert clean["gain_db"] == pytest.approx(figures["gain_db"], abs=0.01)
+
+
+def test_window_of_no_whole_half_periods_fails():
+    def response(offset):
+        return flat_top(offset, 8e6, 8e6)
+    record, plan = resp_record(FLO, STEP, response, twin=1 / STEP)
+    plan["twin"] = 1 / (3 * STEP)
+    with pytest.raises(MeasureError, match="half periods"):
+        resp.analyse(record, plan)
+
+
+def test_half_and_whole_windows_agree():
+    def response(offset):
+        return flat_top(offset + 4e6, 8e6, 9e6, gain_db=1.5, tilt=0.2)
+    half = resp.analyse(*resp_record(FLO, STEP, response, centre_bin=3e-3))
+    whole = resp.analyse(*resp_record(FLO, STEP, response, centre_bin=3e-3, twin=1 / STEP))
+    for name in ("gain_db", "bw_mhz", "rej_lo_db", "rej_hi_db", "ripple_db"):
+        assert half[name] == pytest.approx(whole[name], abs=0.01)
