@@ -3,22 +3,20 @@
 # ==============================================================================
 
 import os
+import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from layers import METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA4, new_layout, pin_of, write_gds  # noqa: E402
+
 CELL = "npf_cbb_array"
-GDS = "build/gds/npf_cbb_array.gds"
+METAL4PIN = pin_of(METAL4)
 
 # ------------------------------------------------------------------------------
-# Layers and kit rules (nm)
+# Kit rules (nm)
 # ------------------------------------------------------------------------------
-
-METAL4    = (50, 0)
-METAL4PIN = (50, 2)
-VIA4      = (66, 0)
-METAL5    = (67, 0)
-TOPVIA1   = (125, 0)
-TOPMETAL1 = (126, 0)
 
 UNIT        = "26.3u"
 MIM_SIZE    = 26300
@@ -268,10 +266,7 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
+    layout = new_layout()
     cell, ports = draw(layout)
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    layout.write(GDS)
+    write_gds(layout, CELL)
     print(f"{CELL}: {WIDTH / 1000:.2f} x {HEIGHT / 1000:.2f} um")

@@ -8,38 +8,14 @@ import sys
 import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import cbb as npf_cbb          # noqa: E402
 import section as npf_section  # noqa: E402
 
-# ------------------------------------------------------------------------------
-# Layers
-# ------------------------------------------------------------------------------
-
-GATPOLY   = (5, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-METAL2    = (10, 0)
-METAL3    = (30, 0)
-METAL4    = (50, 0)
-METAL5    = (67, 0)
-TOPMETAL1 = (126, 0)
-TOPMETAL2 = (134, 0)
-NWELL     = (31, 0)
-BOUNDARY  = (189, 4)
-
-TEXT_OF = {
-    METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25),
-    METAL5: (67, 25), TOPMETAL1: (126, 25), TOPMETAL2: (134, 25),
-}
-
-METAL_NAME = {
-    METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4",
-    METAL5: "Metal5", TOPMETAL1: "TopMetal1", TOPMETAL2: "TopMetal2",
-}
-METAL_STACK = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+from layers import (BOUNDARY, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4,  # noqa: E402
+                    METAL5, METAL_NAME, METAL_STACK, NWELL, TOPMETAL1, TOPMETAL2,
+                    new_layout, text_of, write_gds)
 
 
 def nm(value):
@@ -63,7 +39,7 @@ class Drawer:
         return box
 
     def label(self, spec, text, x, y):
-        self.cell.shapes(self.layer(TEXT_OF[spec])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+        self.cell.shapes(self.layer(text_of(spec))).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -556,13 +532,9 @@ def draw(layout):
 
 
 def main():
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
+    layout = new_layout()
     cell, size = draw(layout)
-    path = os.path.join(ROOT, "build", "gds", "npf_core.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
+    write_gds(layout, "npf_core")
     print(f"npf_core: {size[0]:.2f} x {size[1]:.2f} um, {size[0] * size[1]:.0f} um2")
 
 

@@ -4,23 +4,14 @@
 
 import math
 import os
+import sys
 
 import klayout.db as db
 
-# ------------------------------------------------------------------------------
-# Layers
-# ------------------------------------------------------------------------------
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-ACTIV     = (1, 0)
-GATPOLY   = (5, 0)
-CONT      = (6, 0)
-NWELL     = (31, 0)
-METAL     = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
-VIA       = [None, (19, 0), (29, 0), (49, 0), (66, 0)]
-TOPMETAL1 = (126, 0)
-TOPVIA2   = (133, 0)
-TOPMETAL2 = (134, 0)
-TEXT      = 25
+from layers import (ACTIV, CONT, GATPOLY, METAL, NWELL, TEXT, TOPMETAL1,  # noqa: E402
+                    TOPMETAL2, TOPVIA2, VIA, new_layout, write_gds)
 
 GRID = 0.005
 
@@ -583,13 +574,8 @@ def draw(layout):
 # ------------------------------------------------------------------------------
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
+    layout = new_layout()
     cell, ports = draw(layout)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    target = os.path.join(root, "build", "gds", "npf_section.gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    layout.write(target)
+    write_gds(layout, "npf_section")
     box = cell.dbbox()
     print(f"npf_section {box.width():.3f} x {box.height():.3f} um at {box.left:.3f},{box.bottom:.3f}")

@@ -114,7 +114,7 @@ The repository holds the items below.
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, npf_top at the top |
-| layout/ | klayout.db scripts of the drawn core (one section, the C_d array, the top cell) and its picture |
+| layout/ | klayout.db scripts of the drawn core (one section, the C_d array, the top cell), the kit's layer table they share, and the picture |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, one per bench, and their shared includes |
 | npfmeasure/ | the measurement scripts the decks run after simulation |
