@@ -11,20 +11,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import resp, tones
+from . import resp
 from .records import read_plan, read_record
-from .spectrum import phasors
 
 
 def tone_gains(folder):
-    plan = read_plan(Path(folder) / resp.PLAN, ["flo", "step", "tstart", "vdd"])
+    plan = read_plan(Path(folder) / resp.PLAN, ["flo", "step", "tstart", "twin", "vdd"])
     record = read_record(Path(folder) / resp.RECORD, ["v(out_p)", "v(out_n)", "v(emf_d)"])
-    step = tones.snap(plan["step"])
-    offsets = np.array(tones.offsets(step))
-    freqs = plan["flo"] + offsets
-    out = phasors(record["time"], record["v(out_p)"] - record["v(out_n)"], plan["tstart"], 1 / step, freqs)
-    emf = phasors(record["time"], record["v(emf_d)"], plan["tstart"], 1 / step, freqs)
-    return offsets, 20 * np.log10(np.abs(out) / (np.abs(emf) / 2))
+    offsets, gains_db, _ = resp.tone_gains(record, plan)
+    return offsets, gains_db
 
 
 def main(target, runs):

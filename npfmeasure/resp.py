@@ -52,15 +52,16 @@ def ripple(freqs, gains_db, edge_low, edge_high):
 HARMONICS = (1, 2, 3)
 
 
-def analyse(record, plan):
-    """Figures from one least-squares fit of every line over the window.
+def tone_gains(record, plan):
+    """Tone offsets, their gains in dB and every fitted output line.
 
     The tones sit at odd multiples of the step from fLO and the blockers at
     150 MHz, an odd multiple too, so a window of half a step's period holds
     whole periods of every difference between tones. The lines at fLO and
     its harmonics (the read-back offset and the clock) then fall half a bin
     from the nearest tones, so they are fitted with the tones rather than
-    left to leak into them.
+    left to leak into them. The output lines come in HARMONICS order, each
+    family in the order of the offsets, then the lines at each harmonic.
     """
     try:
         step = tones.snap(plan["step"])
@@ -81,10 +82,17 @@ def analyse(record, plan):
     emf = record["v(emf_d)"]
     out_lines, emf_lines = fitted_phasors(record["time"], [out, emf], start, length, lines)
     emf_tones = emf_lines[:count]
-    out_tones = out_lines[:count]
     if np.any(np.abs(emf_tones) < 0.5 * tones.emf_peak()):
         raise MeasureError("a source tone is missing from the EMF record")
-    gains_db = 20 * np.log10(np.abs(out_tones) / (np.abs(emf_tones) / 2))
+    gains_db = 20 * np.log10(np.abs(out_lines[:count]) / (np.abs(emf_tones) / 2))
+    return offsets, gains_db, out_lines
+
+
+def analyse(record, plan):
+    offsets, gains_db, out_lines = tone_gains(record, plan)
+    count = len(offsets)
+    out_tones = out_lines[:count]
+    start, length = plan["tstart"], plan["twin"]
 
     passband = np.abs(offsets) < tones.BLOCKER_HZ
     band_freqs = offsets[passband]
