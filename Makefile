@@ -13,7 +13,7 @@ RTL        = rtl/npf_seq.sv rtl/npf_seq_cosim.sv
 # the measurement scripts run under signoff find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv tones gds extract resp crossings test signoff pending check clean
+.PHONY: all rtl venv tones gds extract resp logic crossings test signoff pending check clean
 
 all: rtl
 
@@ -85,6 +85,10 @@ crossings: rtl venv
 	    --out $(CROSS_DIR)/$$bench.$$corner > $(CROSS_DIR)/$$bench.$$corner.log 2>&1; \
 	  echo "$$bench $$corner: exit $$?, log $(CROSS_DIR)/$$bench.$$corner.log"; \
 	done; done
+
+# sequencer testbench and reset test in Icarus
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 test: venv
 	python3 -m pytest -q -rx tests
