@@ -13,7 +13,7 @@ RTL        = rtl/npf_seq.sv rtl/npf_seq_cosim.sv
 # the measurement scripts run under signoff find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv tones gds extract resp logic crossings test signoff pending check clean
+.PHONY: all rtl venv tones gds extract resp logic flow crossings test signoff pending check clean
 
 all: rtl
 
@@ -89,6 +89,10 @@ crossings: rtl venv
 # sequencer testbench and reset test in Icarus
 logic:
 	$(PYTHON) scripts/logic_bench.py
+
+# sequencer through the stock OpenROAD flow, routed slack at slow and fast
+flow:
+	$(PYTHON) flow/run.py
 
 test: venv
 	python3 -m pytest -q -rx tests

@@ -117,6 +117,7 @@ The repository holds the items below.
 | layout/ | klayout.db scripts of the drawn core (one section, the C_d array, the top cell), the kit's layer table they share, and the picture |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | verif/ | the sequencer's self-checking testbench and reset test (Icarus) |
+| flow/ | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one per bench, and their shared includes |
 | npfmeasure/ | the measurement scripts the decks run after simulation |
 | scripts/ | the CPU-time log of the sign-off runs, and the finger merge of the core's extraction |
