@@ -17,8 +17,8 @@
 .param tcut1    = 40n
 .param tcut2    = {tcut1 + tgap}
 * Settle takes 18 CLKSEQ periods with the synchroniser, so this cut falls
-* about 60 ns into Filter settling
-.param tcut3    = {tcut2 + 72/flo + 60n}
+* about 20 ns into Filter settling
+.param tcut3    = {tcut2 + 72/flo + 20n}
 .param ten      = {tcut3 + tgap}
 .param tfinal   = {ten + 300n}
 .param tagain   = {tfinal + tgap}

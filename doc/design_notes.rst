@@ -392,6 +392,10 @@ repository. None comes from the model or an extracted layout.
    read a wake of 143.4 ns in both bursts and an fLO line of -32.1 dBc
    (scratch copy of function, extracted core).
 
+   The burst cut inside Filter settling now ends 20 ns after LOEN instead
+   of 60 ns; at ss_cold the next burst then woke in 142.4 ns with the same
+   switch stress of 1.137 V (scratch copy of function).
+
    The start-up bench stops 170 ns after enable, 20 ns past the row's
    limit. The clock generator bench spends 10 ns in power-down before the
    sweep burst (it spent 115 ns, a third of the run's time points) and
@@ -444,6 +448,27 @@ repository. None comes from the model or an extracted layout.
    points (24,993 against 36,870 at tt, 800 MHz). The read-back products
    at 2 fLO, which lie 50 to 60 dB below the tones, are resolved to a few
    dB only in the shorter window.
+
+5.16 Tolerance references and two refused savings
+   Response runs at 800 MHz with reltol of 1e-4 and xtrtol of 1 (scratch
+   copies of resp, extracted core) serve as references for the CI setting
+   of reltol 1e-3, xtrtol 3 and trap. At tt the CI setting read every
+   figure within 0.04 dB and 0.02 MHz of the reference (gain 2.307 against
+   2.323 dB, rejection 40.98 and 41.39 against 41.02 and 41.42 dB); at
+   ss_cold within 0.25 dB (rejection 44.14 and 44.19 against 43.94 and
+   44.70 dB). The references took 718 and 781 CPU-s against 258 s.
+
+   reltol of 2e-3 would have cut each response run by about a third (175
+   against 258 CPU-s at tt, 800 MHz). In band it stayed within 0.07 dB,
+   but the tones at +/-150 MHz moved by up to 2.2 dB at ss_cold, 800 MHz
+   (46.17 against the reference's 43.94 dB), by 1.9 dB at ss_cold, 1 GHz
+   and by 3 dB at ff_hot, 400 MHz. The rejection would then be resolved no
+   better than the model is asked to agree with it, so the setting stays.
+
+   A 3.33 MHz tone step at 400 MHz as well (a 150 ns window instead of
+   250 ns) read the ripple at ff_hot as 0.37 against 0.67 dB and the
+   bandwidth at tt 1 MHz narrow, because the 6.7 MHz tone spacing no longer
+   resolves the two humps; it was not kept.
 
 6 Whole macro at the corners
 ==============================================================================

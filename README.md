@@ -18,37 +18,37 @@ Each switch gate takes its LO phase through a 2 pF coupling capacitor and rests 
 
 ## 2 Results
 
-The figures below come from the schematic (every block as transistors, estimated wire loads, the co-simulated sequencer), from one `signoff run` of signoff/gonpathfilter.toml on commit ebb6600 in a clean clone with `.ci/run` (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). Mismatch is four fixed-seed samples at tt. None comes from an extracted layout or from the model, which are not built yet. Every locked row of the schematic is met at every corner and in mismatch; the rows that wait for the model, the sequencer's own bench and its flow stand in signoff/pending.
+The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit 2b4cecf in a clean clone with `.ci/run` (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt. None comes from the model. Every locked row that has a bench is met at every corner and in mismatch; what is not built or not met stands in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, tt | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 800 MHz, re matched load | at least -3 dB | 2.63 dB | 1.14 dB | 2.76 dB | 2.80 to 3.22 dB | resp |
-| 3-dB bandwidth at 400 MHz | 12 to 40 MHz | 26.8 MHz | 18.7 MHz | 36.5 MHz | 25.6 to 28.1 MHz | resp |
-| 3-dB bandwidth at 1 GHz | 12 to 40 MHz | 28.4 MHz | 19.6 MHz | 38.4 MHz | 27.9 to 30.2 MHz | resp |
-| Rejection at +/-150 MHz, 800 MHz, worse side | at least 30 dB | 40.6 dB | 43.6 dB | 36.9 dB | 38.7 to 40.4 dB | resp |
-| Passband ripple at 400 MHz (project row) | at most 1 dB | 0.34 dB | 0.03 dB | 0.72 dB | | resp |
-| Supply power at 1 GHz | at most 20 mW | 12.5 mW | | | | resp |
-| Wake-up to within 1 dB, 800 MHz | at most 250 ns | 131 ns | 144 ns | 121 ns | | function |
-| Wake-up 5 ns after a power-down from Ready (project row) | at most 250 ns | 131 ns | 144 ns | 121 ns | | function |
-| In-band over +150 MHz gain, 800 MHz | at least 30 dB | 41.1 dB | 44.4 dB | 37.0 dB | | function |
-| Input switch gate stress, four bursts (project row) | at most 1.4 V | 1.04 V | 1.13 V | 1.09 V | | function |
-| Input switch gate stress at ss, -40 C, 1.32 V (project row) | at most 1.4 V | | 1.27 V | | | clkgen |
-| Power-down current | at most 10 uA | | | 3.61 uA | | pdown |
-| Worst loop phase margin (VDDG regulator) | at least 45 deg | 66.9 deg | 73.8 deg | 63.6 deg | | loopstb |
-| Bias start-up from zero state | at most 150 ns | 85.6 ns | 101.6 ns | 69.9 ns | | startup |
-| Least LO phase gap at VGB + 50 mV, 400 MHz / 1 GHz (project row) | at least 0 ps | 11.0 / 8.7 ps | 17.3 / 27.7 ps | 8.9 / 6.8 ps | | clkgen |
-| Highest fLO that the divider divides (project row) | at least 1.2 GHz | 1.99 GHz | 1.22 GHz | 2.73 GHz | | clkgen |
+| Gain at 800 MHz, re matched load | at least -3 dB | 2.31 dB | 0.41 dB | 2.61 dB | 2.24 to 2.80 dB | resp |
+| 3-dB bandwidth at 400 MHz | 12 to 40 MHz | 25.2 MHz | 16.9 MHz | 35.0 MHz | 23.8 to 25.9 MHz | resp |
+| 3-dB bandwidth at 1 GHz | 12 to 40 MHz | 27.1 MHz | 18.5 MHz | 36.7 MHz | 26.7 to 27.9 MHz | resp |
+| Rejection at +/-150 MHz, 800 MHz, worse side | at least 30 dB | 41.0 dB | 44.2 dB | 37.4 dB | 39.4 to 41.0 dB | resp |
+| Passband ripple at 400 MHz (project row) | at most 1 dB | 0.27 dB | 0.07 dB | 0.67 dB | | resp |
+| Supply power at 1 GHz | at most 20 mW | 13.0 mW | | | | resp |
+| Wake-up to within 1 dB, 800 MHz | at most 250 ns | 130.5 ns | 143.4 ns | 119.7 ns | | function |
+| Wake-up 5 ns after a power-down from Ready (project row) | at most 250 ns | 131.5 ns | 143.4 ns | 119.7 ns | | function |
+| In-band over +150 MHz gain, 800 MHz | at least 30 dB | 41.7 dB | 45.6 dB | 37.6 dB | | function |
+| Input switch gate stress, four bursts (project row) | at most 1.4 V | 1.05 V | 1.14 V | 1.12 V | | function |
+| Input switch gate stress at ss, -40 C, 1.32 V (project row) | at most 1.4 V | | 1.29 V | | | clkgen |
+| Power-down current | at most 10 uA | | | 3.53 uA | | pdown |
+| Worst loop phase margin (VDDG regulator) | at least 45 deg | 66.7 deg | 73.6 deg | 63.5 deg | | loopstb |
+| Bias start-up from zero state | at most 150 ns | 86.4 ns | 102.8 ns | 70.8 ns | | startup |
+| Least LO phase gap at VGB + 50 mV, 400 MHz / 1 GHz (project row) | at least 0 ps | 8.8 / 5.7 ps | 15.6 / 26.8 ps | 6.9 / 4.1 ps | | clkgen |
+| Highest fLO that the divider divides (project row) | at least 1.2 GHz | 1.85 GHz | 1.22 GHz | 2 GHz (top of the sweep) | | clkgen |
 | LO pulses before LOEN (project row) | 0 | 0 | 0 | 0 | | clkgen |
 
-The two wake-ups read alike to within the 1 ns stride of the measurement at each corner. Other figures of the same run: the gain at 1 GHz is 1.32 dB at tt, -0.90 dB at ss_cold and 2.10 dB at ff_hot, and the rejection at 1 GHz is 38.4, 41.4 and 35.0 dB. Products of the read-back at 2 fLO lie 61 to 78 dB below the strongest in-band tone at every corner and fLO, and those at 3 fLO 12 to 16 dB below, as a four-step read-back gives (bench resp, hd2_dbc and hd3_dbc). At 1 GHz the LO path takes 6.3 mW at tt with a 44 ps gate edge (clkgen), and VGB moves by 20 mV at tt and 65 mV at ss_cold when the LO starts, returning within 50 mV in 4 ns or less (function, vgb_dip_v and vgb_recovery_ns). The VDDG loop has 64 to 74 deg and the VGB follower's loop 117 to 118 deg of phase margin (loopstb, pm_vgb_deg in its log). The noise figure, the ultimate rejection and the model's agreement wait for the model.
+The two wake-ups read alike to within the 1 ns stride of the measurement at each corner. Other figures of the same run: the gain at 1 GHz is 0.82 dB at tt, -1.86 dB at ss_cold and 1.81 dB at ff_hot, and the rejection at 1 GHz is 38.7, 41.4 and 35.5 dB. Products of the read-back at 3 fLO lie 12 to 16 dB below the strongest in-band tone at every corner and fLO, as a four-step read-back gives, and those at 2 fLO 43 to 59 dB below (bench resp, hd3_dbc and hd2_dbc; the shorter window resolves the 2 fLO products to a few dB only). The output carries a line at fLO 26 to 32 dB below the in-band tone, the read-back of the baseband offsets (function, flo_line_dbc). At 1 GHz the LO path takes 6.9 mW at tt with a 52 ps gate edge (clkgen), and VGB moves by 20 mV at tt and 69 mV at ss_cold when the LO starts, returning within 50 mV in 4.1 ns or less (function, vgb_dip_v and vgb_recovery_ns). The VDDG loop has 63 to 74 deg and the VGB follower's loop 117 deg of phase margin (loopstb, pm_vgb_deg in its log).
 
-The tone gains of five of those resp runs are plotted below.
+The tone gains of five resp runs of that CI run (extracted core) are plotted below.
 
-![Response of the schematic at 400 MHz, 800 MHz and 1 GHz](doc/resp.png)
+![Response of the extracted core at 400 MHz, 800 MHz and 1 GHz](doc/resp.png)
 
 ### Drawn core
 
-The core is drawn (doc/core_layout.png) and checked by signoff/npf_core.toml, which ended in SIGNOFF PASS at the working tree of commit 69c7e18 (`signoff run signoff/npf_core.toml`): zero DRC errors in the kit's deck, LVS match of 273 devices and 27 ports, and the planted layout fault caught. Its figures are listed below; all come from the extracted core.
+The core is drawn (doc/core_layout.png) and checked by signoff/npf_core.toml, which ended in SIGNOFF PASS in the same run: zero DRC errors in the kit's deck, LVS match of 273 devices and 27 ports, and the planted layout fault caught. Its figures are listed below; all come from the extracted core.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -57,9 +57,7 @@ The core is drawn (doc/core_layout.png) and checked by signoff/npf_core.toml, wh
 | C_d, each of four, tt | 25.43 pF, spread 0.011% (project row, at most 0.5%) | core_caps |
 | P and M of one C_d to the rest of the core | 20.6 fF apart at worst (project row, at most 25 fF) | core_caps |
 
-Every whole-circuit bench of signoff/gonpathfilter.toml now simulates the extracted core, with its fingers merged back into the schematic's devices. Single runs at tt on the first floorplan's extraction (0.41 mm2, scratch output folders, not kept) read a gain at 800 MHz of 2.70 dB and a 3-dB band of 25.9 MHz (resp) and a wake-up of 132.5 ns with 41.9 dB of selectivity and 1.06 V of switch stress (function); on the final floorplan the least phase gap at 1 GHz reads 5.7 ps at tt and 4.1 ps at ff_hot (clkgen). The table of section 2 above still holds the schematic figures of commit ebb6600; a full clean-clone run on the extracted core had not finished when this was written.
-
-The whole `.ci/run` of commit ebb6600 took 42 minutes on 8 cores running eight simulations at once, and its simulations used 302 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows; this stands in signoff/pending (ci_time).
+The whole `.ci/run` of commit 2b4cecf took 29 minutes on 8 cores and its simulations used 205.1 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows; this stands in signoff/pending (ci_time).
 
 ## 3 Pins
 
@@ -89,7 +87,7 @@ The sequencer (rtl/npf_seq.sv) runs on CLKSEQ after a two-flop synchroniser of e
 
 ## 5 Use
 
-The project needs these tools on the machine: `signoff`, the project's sign-off command, whose last line is its verdict (only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending), which runs Magic and netgen for the core's extraction and LVS; ngspice 45 with XSPICE and the ivlng co-simulation library; Icarus Verilog; KLayout with its Python module; Python 3 with venv; and the IHP SG13G2 PDK under $PDK_ROOT. The Makefile puts numpy, scipy and pytest into build/venv itself.
+The project needs these tools on the machine: `signoff`, the project's sign-off command, whose last line is its verdict (only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending), which runs Magic and netgen for the core's extraction and LVS; ngspice 45 with XSPICE and the ivlng co-simulation library; Icarus Verilog; KLayout with its Python module; Python 3 with venv; and the IHP SG13G2 PDK under $PDK_ROOT. The sequencer's flow needs Yosys and OpenROAD with the OpenROAD flow scripts under $FLOW_HOME. The Makefile puts numpy, scipy, matplotlib and pytest into build/venv itself.
 
 The main job runs the response bench at 800 MHz at the typical corner on the schematic and prints the response figures. It takes about 7 minutes on one core.
 
