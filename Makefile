@@ -13,7 +13,11 @@ RTL        = rtl/npf_seq.sv rtl/npf_seq_cosim.sv
 # the measurement scripts run under signoff find the project's Python first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv tones gds extract resp logic flow crossings test signoff pending check clean
+# numpy on one thread, as every simulation is
+export OMP_NUM_THREADS      := 1
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: all rtl venv tones gds extract resp logic flow model crossings test signoff pending check clean
 
 all: rtl
 
@@ -85,6 +89,13 @@ crossings: rtl venv
 	    --out $(CROSS_DIR)/$$bench.$$corner > $(CROSS_DIR)/$$bench.$$corner.log 2>&1; \
 	  echo "$$bench $$corner: exit $$?, log $(CROSS_DIR)/$$bench.$$corner.log"; \
 	done; done
+
+# LPTV model at 800 MHz and its sweep over fLO, on the hand-filled typical parameters
+MODEL_PARAMS = tests/cases/model_tt.toml
+
+model: venv
+	python3 -m npfmodel $(MODEL_PARAMS) --flo 8e8
+	python3 -m npfmodel.sweep $(MODEL_PARAMS) build/model
 
 # sequencer testbench and reset test in Icarus
 logic:

@@ -114,6 +114,7 @@ The repository holds the items below.
 | cells/ | one hand-written SPICE subcircuit per block, npf_top at the top |
 | layout/ | klayout.db scripts of the drawn core (one section, the C_d array, the top cell), the kit's layer table they share, and the picture |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| npfmodel/ | the LPTV model of the macro: figures at one fLO (`python3 -m npfmodel PARAMS.toml --flo 8e8`) and a sweep over fLO (`python3 -m npfmodel.sweep PARAMS.toml OUTDIR`) |
 | verif/ | the sequencer's self-checking testbench and reset test (Icarus) |
 | flow/ | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one per bench, and their shared includes |
