@@ -1,0 +1,384 @@
+==============================================================================
+gonpathfilter datasheet
+==============================================================================
+
+1 Description
+==============================================================================
+
+gonpathfilter is a tunable fourth-order N-path band-pass filter for a
+duty-cycled 0.4 to 1.0 GHz receiver on IHP SG13G2, placed between the LNA
+and the mixer. Its passband follows the LO: a clock at 2 fLO sets the centre,
+and the 3-dB bandwidth stays between 17 and 37 MHz over the corners. Signals
+150 MHz from the centre are rejected by 37 dB or more at 800 MHz. The macro
+runs from one 1.08 to 1.32 V supply from -40 to 85 C, draws 13 mW at 1 GHz
+and 3.5 uA in power-down, and wakes within 1 dB of its final gain in 143 ns
+or less.
+
+Two differential 4-path sections share one 25% four-phase LO and take the
+input through 1 pF series capacitors. Polyphase inverter transconductors
+across each section's 25 pF baseband capacitors shift section 1 to
+fLO + f_b and section 2 to fLO - f_b, and a resistively loaded stage
+subtracts the two. With f_b near the baseband pole the difference is a
+flat-topped fourth-order passband. A SystemVerilog sequencer, clocked at
+fLO/4 by the macro, enables the bias, holds the baseband at its common mode,
+then releases the LO and raises READY.
+
+The signal path and the control blocks are shown below.
+
+.. code-block:: text
+
+    IN_P/IN_N --+-- C_s -- switch bank 1 == C_d (I,Q) + gm(I->Q), gm(Q->-I) -- read-back 1 --+
+                |                                                                          +-- output stage (1 - 2) -- OUT_P/OUT_N
+                +-- C_s -- switch bank 2 == C_d (I,Q) + gm(I->-Q), gm(Q->I) -- read-back 2 --+
+    CLK2X -- clock generator (/2, 25% phases, gated drivers) -- LO1..LO4 --> both banks ; CLKSEQ --> sequencer
+    sequencer: en_req -> EN, PRE, LOEN, READY ;  bias: VDDG, VGB, VCM, VBN, precharge
+
+2 Pins
+==============================================================================
+
+The macro's pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - IN_P, IN_N
+     - input
+     - RF input from the LNA, 100 ohm differential source, AC coupled inside
+   * - OUT_P, OUT_N
+     - output
+     - RF output to the mixer, up to 0.5 pF per side, DC level about 0.75 V
+   * - CLK2X
+     - input
+     - clock at 2 fLO, rail to rail
+   * - EN
+     - input
+     - bias and clock enable, from the sequencer
+   * - PRE
+     - input
+     - baseband precharge to VCM while high, from the sequencer
+   * - LOEN
+     - input
+     - LO enable, from the sequencer, retimed inside
+   * - CLKSEQ
+     - output
+     - fLO/4, clock of the sequencer
+
+The sequencer npf_seq has the ports below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - CLKSEQ
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - en_req
+     - input
+     - burst request from firmware, asynchronous
+   * - n_settle[5:0], n_ready[5:0]
+     - input
+     - CLKSEQ cycles in Settle and in Filter settling, static during a burst
+   * - en, pre, lo_en, ready
+     - output
+     - EN, PRE and LOEN of the macro, and READY to firmware
+
+3 Modes and sequencing
+==============================================================================
+
+The sequencer moves through the modes of the table below. EN follows
+en_req at once, because CLKSEQ only runs while EN is high. en_req low or
+rst_n low clears the state, the counters, READY and the two-flop
+synchroniser of en_req asynchronously, so every burst starts from Settle.
+A count of 0 acts as 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - EN
+     - PRE
+     - LOEN
+     - READY
+     - Leaves when
+   * - Power-down
+     - 0
+     - 1
+     - 0
+     - 0
+     - en_req rises
+   * - Settle
+     - 1
+     - 1
+     - 0
+     - 0
+     - n_settle CLKSEQ cycles have passed
+   * - Filter settling
+     - 1
+     - 0
+     - 1
+     - 0
+     - n_ready more cycles have passed
+   * - Ready
+     - 1
+     - 0
+     - 1
+     - 1
+     - en_req falls
+
+LOEN rises 2 + n_settle CLKSEQ cycles after en_req. The bias settles within
+103 ns of EN at every corner, so n_settle should give Settle at least
+85 ns (n_settle = 17 at 800 MHz, ceil(85 ns x fLO / 4) in general). The
+gain is within 1 dB of its final value 120 to 143 ns after en_req at
+800 MHz with n_settle = 16 and n_ready = 24. While LOEN is low the LO
+drivers rest high, and a matched network returns the switch gates' charge
+to VGB when the LO starts, so VGB moves by 69 mV or less. A clamp empties
+the switch gates while EN is low, so a burst may start 5 ns after the last
+one ends, from any mode, and wakes as fast as from a long power-down.
+
+The timing of the sequencer is listed in the table below, from the stock
+OpenROAD flow for ihp-sg13g2 with CLKSEQ at 3.333 ns (fLO = 1.2 GHz) and a
+5% derate (bench flow, routed, 129 cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack
+     - 0.63 ns
+     - 1.59 ns
+   * - Hold slack
+     - 0.23 ns
+     - 0.07 ns
+   * - Routing violations
+     - 0
+     - 0
+
+4 Electrical characteristics
+==============================================================================
+
+The figures below come from the transistors, with the core as its
+extracted layout and the clock generator, bias block and output stage as
+schematics with estimated wire loads, in one clean-clone CI run of commit
+2b4cecf (``signoff run signoff/gonpathfilter.toml``). Mismatch figures are
+four fixed-seed samples at tt. Gain is referred to the voltage that a
+matched 100 ohm load would see.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Gain
+     - fLO = 800 MHz
+     - 2.31 dB
+     - 0.41 dB
+     - 2.61 dB
+     - at least -3 dB
+   * - Gain
+     - fLO = 1 GHz
+     - 0.82 dB
+     - -1.86 dB
+     - 1.81 dB
+     -
+   * - 3-dB bandwidth
+     - fLO = 400 MHz
+     - 25.2 MHz
+     - 16.9 MHz
+     - 35.0 MHz
+     - 12 to 40 MHz
+   * - 3-dB bandwidth
+     - fLO = 1 GHz
+     - 27.1 MHz
+     - 18.5 MHz
+     - 36.7 MHz
+     - 12 to 40 MHz
+   * - Rejection at +/-150 MHz, worse side
+     - fLO = 800 MHz
+     - 41.0 dB
+     - 44.2 dB
+     - 37.4 dB
+     - at least 30 dB
+   * - Rejection at +/-150 MHz, worse side
+     - fLO = 1 GHz
+     - 38.7 dB
+     - 41.4 dB
+     - 35.5 dB
+     -
+   * - Passband ripple
+     - fLO = 400 MHz
+     - 0.27 dB
+     - 0.07 dB
+     - 0.67 dB
+     - at most 1 dB
+   * - Supply power
+     - fLO = 1 GHz
+     - 13.0 mW
+     -
+     -
+     - at most 20 mW
+   * - Power-down current
+     - LO gated
+     -
+     -
+     - 3.53 uA
+     - at most 10 uA
+   * - Wake-up to within 1 dB
+     - fLO = 800 MHz
+     - 130.5 ns
+     - 143.4 ns
+     - 119.7 ns
+     - at most 250 ns
+   * - Bias start-up from zero state
+     -
+     - 86.4 ns
+     - 102.8 ns
+     - 70.8 ns
+     - at most 150 ns
+   * - Switch gate to channel, peak
+     - four bursts, 800 MHz
+     - 1.05 V
+     - 1.14 V
+     - 1.12 V
+     - at most 1.4 V
+   * - Highest fLO that the divider divides
+     -
+     - 1.85 GHz
+     - 1.22 GHz
+     - above 2 GHz
+     - at least 1.2 GHz
+
+In the mismatch sample the gain at 800 MHz lies between 2.24 and 2.80 dB,
+the bandwidth between 23.8 and 25.9 MHz at 400 MHz and between 26.7 and
+27.9 MHz at 1 GHz, and the rejection at 800 MHz between 39.4 and 41.0 dB.
+At ss, -40 C and 1.32 V the switch gate reaches 1.29 V. The output holds a
+line at fLO 26 to 32 dB below an in-band tone, the read-back of the
+baseband offsets, and products at 3 fLO 12 to 16 dB below the in-band tones,
+as a four-step read-back gives.
+
+5 Typical curves
+==============================================================================
+
+The response of the transistors at 400 MHz, 800 MHz and 1 GHz at tt and at
+800 MHz at the other corners is plotted below, read tone by tone from the
+response bench of the same run (extracted core).
+
+.. image:: resp.png
+
+The response of the model over a wider offset range is plotted below. It
+was computed with the hand-filled typical parameters of section 6 by
+``make model``, so it is a model figure and not a transistor one.
+
+.. image:: model_response.png
+
+The drawn core is shown below.
+
+.. image:: core_layout.png
+
+6 Model
+==============================================================================
+
+The model (npfmodel) treats each section as a linear periodically
+time-varying network. One side of the differential circuit is solved, each
+floating C_d counting as 2 C_d to ground. Within each of the LO's segments
+(the four phases and the gaps or overlaps between them) the network is
+linear and time-invariant, so each segment is solved with a matrix
+exponential, and the periodic steady state gives every harmonic transfer
+H_n(f) from the input at f to the output at f + n fLO exactly. The
+transconductors shift the sections by
+
+    f_b = g_m / (2 pi (2 C_d + C_p)),
+
+which is g_m / (4 pi C_d) for a floating C_d alone. Each C_d sees the
+source through the switches a quarter of the period per polarity, so the
+baseband pole of one section with ideal switches is
+
+    f_RC = (G_s + 2 / R_d + g_out) / (2 pi C_d),  G_s = 1 / (R_s + 2 R_on),
+
+the classic 1 / (pi N R C) with N = 4. The series capacitors move the
+centre down by about fLO C_s / (2 pi C_d). The output stage is a gain with
+one pole. With f_b = f_RC the difference of the two sections is maximally
+flat and 2.83 f_RC wide.
+
+The noise figure is an estimate, because ngspice has no periodic noise
+analysis: the thermal noise of the source, the switches and R_d and the
+.noise densities of the transconductors are folded through every
+f_out - n fLO up to |n| = 64, and the output stage's input-referred noise is
+added.
+
+The parameters are listed in the table below, with the hand-filled typical
+values of tests/cases/model_tt.toml. Those marked as estimates stand until
+the model bench measures them at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Source
+   * - C_s
+     - 1.003 pF
+     - netlist, kit value
+   * - C_d, each of four
+     - 25.43 pF
+     - extracted core, bench core_caps
+   * - C_p, each baseband net
+     - 1.316 pF
+     - extracted core, bench core_caps
+   * - R_on, input switch
+     - 10 ohm
+     - estimate
+   * - R_d
+     - 2.5 kohm
+     - estimate
+   * - g_m, g_out of one transconductor
+     - 2.85 mS, 0.43 mS
+     - estimate from the core bench
+   * - Phase gap
+     - 6 ps
+     - bench clkgen
+   * - Output stage gain, pole
+     - 1.87, 1.0 GHz
+     - estimate
+
+With these parameters the model gives, at tt and 800 MHz, 3.04 dB of
+gain, 24.2 MHz of bandwidth and 41.7 dB of rejection at +/-150 MHz (the
+transistors read 2.31 dB, 25.9 MHz and 41.0 dB), 58.6 dB of rejection at
++/-400 MHz, and an estimated noise figure of 17.8 dB, to which the output
+stage, the read-back switches and the transconductors add the most. Input
+near 3 fLO and 5 fLO folds into the passband 4.6 and 8.2 dB below an
+in-band input, because the series capacitors pass the LO's odd harmonics
+almost unfiltered.
+
+7 Area
+==============================================================================
+
+The drawn core measures 572 x 489 um (0.280 mm2). Most of it is the common-
+centroid array of the four 25 pF baseband capacitors in cap_cmim. The clock
+generator, bias block, output stage and sequencer are not drawn yet.
+
+8 Open items
+==============================================================================
+
+Every row of the specification that is not met or not built stands in
+signoff/pending, which CI prints. At the time of writing these are the
+model bench and its agreement with the transistors, the two stretch rows
+of the model (the estimated noise figure misses its 12 dB), the planted
+circuit faults, the metal density of the capacitor array, the CI time
+budget and the items listed there with their reasons.
