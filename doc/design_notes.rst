@@ -470,6 +470,20 @@ repository. None comes from the model or an extracted layout.
    bandwidth at tt 1 MHz narrow, because the 6.7 MHz tone spacing no longer
    resolves the two humps; it was not kept.
 
+5.17 Sequencer bench
+   The sequencer's testbench (bench logic) checks every output against a
+   model of the modes table at each clock edge and after each asynchronous
+   edge, over 2,000 bursts of random length cut in every mode, with en_req
+   and rst_n edges just before, on and just after clock edges and the
+   clock stopped while en_req is low. It found no fault in the RTL. Two
+   behaviours it documents: a count of 0 acts as 1, so LOEN rises at the
+   (2 + max(n_settle, 1))-th CLKSEQ edge after en_req; and in Icarus a
+   flop whose clear is held low from time zero sees no falling edge and
+   stays unknown, so both benches drive their inputs from time zero in
+   their main process rather than in declarations. n_settle and n_ready
+   are changed only while en_req is low; a change during a burst moves the
+   end of the current mode and is not tested.
+
 6 Whole macro at the corners
 ==============================================================================
 

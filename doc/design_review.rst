@@ -43,8 +43,9 @@ figure; none comes from the model or an extracted layout yet.
      - blocks rows
      - en_req or rst_n low clears state, counters, READY and the
        synchroniser asynchronously; EN low clears the LOEN retiming flops.
-     - bench function wakes after a burst cut in Settle. The multi-burst
-       logic bench is pending.
+     - bench function wakes after a burst cut in Settle; bench logic cuts
+       bursts of random length in every mode with the clock stopped while
+       en_req is low, and its reset test counts unknown outputs.
    * - R3
      - Dynamic divider nodes float in power-down and draw 50 to 150 uA at
        ff_hot.
@@ -82,7 +83,9 @@ figure; none comes from the model or an extracted layout yet.
      - The model leaves out node capacitance and output conductance.
      - blocks a row
      - The model takes C_X, C_O and g_out from the core.
-     - pending with the model.
+     - npfmodel holds C_X, C_O and g_out as parameters
+       (tests/test_model.py); the model bench that measures them is
+       pending.
    * - R9
      - Output stage budget leaves out its load pole and temperature drift.
      - margin
