@@ -17,7 +17,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all rtl venv tones gds extract resp logic flow model crossings test signoff pending check clean
+.PHONY: all rtl venv tones gds extract resp logic flow model model-bench crossings test signoff pending check clean
 
 all: rtl
 
@@ -96,6 +96,10 @@ MODEL_PARAMS = tests/cases/model_tt.toml
 model: venv
 	python3 -m npfmodel $(MODEL_PARAMS) --flo 8e8
 	python3 -m npfmodel.sweep $(MODEL_PARAMS) build/model
+
+# model bench at the typical corner: block parameters, model and transistors
+model-bench: rtl venv extract
+	signoff sim $(CONFIG) model --corner tt --at transistors=1
 
 # sequencer testbench and reset test in Icarus
 logic:

@@ -63,9 +63,12 @@ def tone_gains(record, plan):
     left to leak into them. The output lines come in HARMONICS order, each
     family in the order of the offsets, then the lines at each harmonic.
     """
+    outer = plan.get("outer", tones.OUTER)
+    if outer != round(outer):
+        raise MeasureError(f"the outermost passband tone is {outer:g} steps out, no whole number")
     try:
         step = tones.snap(plan["step"])
-        offsets = np.array(tones.offsets(step))
+        offsets = np.array(tones.offsets(step, int(round(outer))))
     except ValueError as error:
         raise MeasureError(str(error)) from None
     flo, start, length = plan["flo"], plan["tstart"], plan["twin"]

@@ -191,8 +191,7 @@ def switch_deck(header, vcm, core_body):
 
 
 def transient_includes(env, top_text):
-    _, body = blocks.subcircuit(top_text, "npf_top")
-    ports, _ = blocks.subcircuit(top_text, "npf_top")
+    ports, body = blocks.subcircuit(top_text, "npf_top")
     sequencer = (ROOT / "benches" / "sequencer.inc").read_text().replace("$ROOT", str(ROOT))
     clock = (ROOT / "benches" / "clock.inc").read_text()
     parts = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
@@ -257,7 +256,7 @@ def static_figures(log, temp_c):
             "fit": fit, "gm_noise": gm_noise, "out_noise": out_noise}
 
 
-def block_figures(log, top_text, temp_c):
+def block_figures(log, temp_c):
     static = static_figures(log, temp_c)
     values = static["values"]
     a_out, pole, a_mismatch = static["fit"]
@@ -320,7 +319,7 @@ def run():
         log = simulate(deck, folder)
 
         if not full:
-            return block_figures(log, top_text, temp_c)
+            return block_figures(log, temp_c)
 
         # mismatch copies
         mismatch_header = folder / "model_mismatch_header.spice"
@@ -426,8 +425,8 @@ def run():
 
     print(f"# model bench, corner {env['SIGNOFF_CORNER']}, fLO {FLO / 1e6:g} MHz, "
           f"tones every {STEP / 1e6:g} MHz to +/-{OUTER * STEP / 1e6:g} MHz and +/-150 MHz")
-    print(f"# g_m of each cell (mS): " + ", ".join(f"{cell} {value * 1e3:.4f}"
-                                                 for cell, value in gm.items()))
+    print("# g_m of each cell (mS): " + ", ".join(f"{cell} {value * 1e3:.4f}"
+                                                for cell, value in gm.items()))
     print(f"# g_m mismatch samples, seed {MISMATCH_SEED}: sections "
           + ", ".join(f"{value * 100:+.3f}%" for value in sample_sections)
           + "; I/Q " + ", ".join(f"{value * 100:+.3f}%" for value in sample_iq))

@@ -27,10 +27,10 @@ def time_grid(flo, stop, seed=1):
 
 
 def resp_record(flo, step, response, settle=100e-9, centre_bin=0.0, centre_phase=0.0,
-                supply_amps=-10e-3, products=(), twin=None):
+                supply_amps=-10e-3, products=(), twin=None, outer=None):
     """A settled response record; the window is half a step's period, as the deck's."""
     twin = 1 / (2 * step) if twin is None else twin
-    offsets = np.array(tones.offsets(step))
+    offsets = np.array(tones.offsets(step, tones.OUTER if outer is None else outer))
     phases = np.array(tones.schroeder_phases(len(offsets)))
     stop = settle + twin
     time = time_grid(flo, stop)
@@ -53,6 +53,8 @@ def resp_record(flo, step, response, settle=100e-9, centre_bin=0.0, centre_phase
         "i(vdd)": np.full_like(time, supply_amps),
     }
     plan = {"flo": flo, "step": step, "tstart": settle, "twin": twin, "vdd": 1.2}
+    if outer is not None:
+        plan["outer"] = outer
     return record, plan
 
 
