@@ -709,3 +709,36 @@ extraction in the capacitance bench.
    floorplan of 8.5 the LO lines carry 122 to 140 fF inside the core and
    the gaps read 5.7 ps at tt, 4.1 ps at ff_hot and 2.2 ps at tt with
    1.32 V.
+
+9 Model
+==============================================================================
+
+9.1 Hand-filled parameters against the extracted core
+   With parameters read from the netlists and estimated by hand, the model's
+   rejection at +/-150 MHz came within 0.7 dB of the extracted core at tt
+   and within 1.4 dB at ss_cold at 800 MHz, but 2.7 dB high at ff_hot,
+   400 MHz, where g_m was a corner factor applied to the typical value. The
+   model bench now measures every parameter at each corner; the hand-filled
+   files in tests/cases stay as examples for the command line.
+
+9.2 Baseband capacitance with the transconductors running
+   Read from the running core, the capacitance between P and M came out
+   negative (c_p of -5.7 pF), because the transconductors' common-mode
+   control couples P and M through VDDG and VCM. The model bench reads C_d
+   from a second, powered-down copy of the core in the same deck and takes
+   C_p as the running node's total less 2 C_d, so the model's node
+   capacitance is the running one.
+
+9.3 KLU and .noise
+   The configuration's options select KLU, which breaks .noise. The model
+   bench's static deck adds .option sparse, and its log shows the default
+   sparse solver in every analysis; its transient keeps KLU, as resp does.
+
+9.4 Planted fault that the agreement row cannot catch
+   With section 2's M device of the output stage at half its fingers, the
+   model's rejection fell from 40.8 to 30.5 dB and the transistors' from
+   40.6 to 31.0 dB at tt, so the agreement row held (0.55 dB) and neither
+   rejection row missed. The model follows the circuit, which is its job.
+   The project row stage_balance holds the gain imbalance of the two
+   sections through the output stage, which the model bench measures, to
+   2%; the fault reads 29.2%.
