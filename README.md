@@ -114,7 +114,7 @@ The repository holds the items below.
 | cells/ | one hand-written SPICE subcircuit per block, npf_top at the top |
 | layout/ | klayout.db scripts of the drawn core (one section, the C_d array, the top cell), the kit's layer table they share, and the picture |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| npfmodel/ | the LPTV model of the macro: figures at one fLO (`python3 -m npfmodel PARAMS.toml --flo 8e8`) and a sweep over fLO (`python3 -m npfmodel.sweep PARAMS.toml OUTDIR`) |
+| npfmodel/ | the LPTV model of the macro: figures at one fLO (`python3 -m npfmodel PARAMS.toml --flo 8e8`), a sweep over fLO (`python3 -m npfmodel.sweep PARAMS.toml OUTDIR`), and the model bench that measures its parameters and compares it with the transistors (`python3 -m npfmodel.bench`, run by signoff) |
 | verif/ | the sequencer's self-checking testbench and reset test (Icarus) |
 | flow/ | the sequencer's configuration, constraints and run script for the stock OpenROAD flow |
 | benches/ | ngspice decks, one per bench, and their shared includes |
@@ -128,4 +128,4 @@ The datasheet is doc/datasheet.rst. doc/model_response.png is build/model/respon
 
 ## 7 Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet: the Python model, the sequencer's own bench and OpenROAD flow, the CI budget, the metal density of the C_d array and three planted faults, among others. CI prints the list at the end of each run.
+signoff/pending lists every row that is not met and every part that is not built yet, with its reason: among others the CI time budget, the estimated noise figure of the model against its 12 dB stretch row, and the metal density of the C_d array. CI prints the list at the end of each run.
