@@ -139,7 +139,7 @@ A count of 0 acts as 1.
 LOEN rises 2 + n_settle CLKSEQ cycles after en_req. The bias settles within
 103 ns of EN at every corner, so n_settle should give Settle at least
 85 ns (n_settle = 17 at 800 MHz, ceil(85 ns x fLO / 4) in general). The
-gain is within 1 dB of its final value 120 to 143 ns after en_req at
+gain is within 1 dB of its final value 120 to 144 ns after en_req at
 800 MHz with n_settle = 16 and n_ready = 24. While LOEN is low the LO
 drivers rest high, and a matched network returns the switch gates' charge
 to VGB when the LO starts, so VGB moves by 69 mV or less. A clamp empties
@@ -172,7 +172,8 @@ OpenROAD flow for ihp-sg13g2 with CLKSEQ at 3.333 ns (fLO = 1.2 GHz) and a
 The figures below come from the transistors, with the core as its
 extracted layout and the clock generator, bias block and output stage as
 schematics with estimated wire loads, in one clean-clone CI run of commit
-2b4cecf (``signoff run signoff/gonpathfilter.toml``). Mismatch figures are
+61a96cd (``signoff run signoff/gonpathfilter.toml``), which ended in
+SIGNOFF PASS. Mismatch figures are
 four fixed-seed samples at tt. Gain is referred to the voltage that a
 matched 100 ohm load would see.
 
@@ -241,7 +242,7 @@ matched 100 ohm load would see.
      - at most 10 uA
    * - Wake-up to within 1 dB
      - fLO = 800 MHz
-     - 130.5 ns
+     - 131.5 ns
      - 143.4 ns
      - 119.7 ns
      - at most 250 ns
@@ -277,13 +278,27 @@ as a four-step read-back gives.
 
 The response of the transistors at 400 MHz, 800 MHz and 1 GHz at tt and at
 800 MHz at the other corners is plotted below, read tone by tone from the
-response bench of the same run (extracted core).
+response bench of the CI run of section 4 (extracted core).
 
 .. image:: resp.png
 
-The response of the model over a wider offset range is plotted below. It
-was computed with the hand-filled typical parameters of section 6 by
-``make model``, so it is a model figure and not a transistor one.
+The model's response at tt is plotted below beside the transistors' tones
+of the same run at 400 MHz, 800 MHz and 1 GHz. The model's parameters are
+those that the model bench measured at tt in that run, at 800 MHz
+(``python3 -m npfmodel.compare``).
+
+.. image:: model_vs_transistors.png
+
+The in-band gain at 790 MHz against time from en_req is plotted below at
+each corner, from the function bench of the same run (40 ns sliding fit,
+n_settle = 16, n_ready = 24; ``python3 -m npfmeasure.wakeplot``).
+
+.. image:: wake.png
+
+The model's response over a wider offset range is plotted below. It was
+computed with the hand-filled typical parameters of tests/cases/model_tt.toml
+by ``make model``, so it is a model figure, and its gain reads about 0.7 dB
+above that of the measured parameters.
 
 .. image:: model_response.png
 
@@ -322,49 +337,110 @@ analysis: the thermal noise of the source, the switches and R_d and the
 f_out - n fLO up to |n| = 64, and the output stage's input-referred noise is
 added.
 
-The parameters are listed in the table below, with the hand-filled typical
-values of tests/cases/model_tt.toml. Those marked as estimates stand until
-the model bench measures them at each corner.
+The model bench measures the parameters at each corner from block runs of
+the extracted core, the bias block and the output stage (.op, .ac and
+.noise of the core held in a static state at the VCM that the bias block
+makes, and the switch gates of its own whole-macro transient). The g_m
+mismatch is the RMS of three fixed-seed mismatch samples of the same runs.
+The parameters of the CI run of section 4 are listed in the table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Typical
-     - Source
-   * - C_s
-     - 1.003 pF
-     - netlist, kit value
+     - tt
+     - ss_cold
+     - ff_hot
    * - C_d, each of four
-     - 25.43 pF
-     - extracted core, bench core_caps
+     - 25.40 pF
+     - 27.88 pF
+     - 22.92 pF
    * - C_p, each baseband net
-     - 1.316 pF
-     - extracted core, bench core_caps
-   * - R_on, input switch
-     - 10 ohm
-     - estimate
+     - 1.159 pF
+     - 1.151 pF
+     - 1.164 pF
+   * - C_s
+     - 1.005 pF
+     - 1.104 pF
+     - 0.905 pF
+   * - C_X, switch node
+     - 238 fF
+     - 239 fF
+     - 237 fF
+   * - R_on, input and read-back switch
+     - 18.0, 144 ohm
+     - 19.4, 155 ohm
+     - 18.3, 146 ohm
+   * - Phase gap at VGB + 50 mV
+     - 9.3 ps
+     - 20.8 ps
+     - 7.5 ps
    * - R_d
-     - 2.5 kohm
-     - estimate
+     - 2.51 kohm
+     - 2.73 kohm
+     - 2.29 kohm
    * - g_m, g_out of one transconductor
-     - 2.85 mS, 0.43 mS
-     - estimate from the core bench
-   * - Phase gap
-     - 6 ps
-     - bench clkgen
+     - 2.94, 0.34 mS
+     - 2.10, 0.19 mS
+     - 3.77, 0.52 mS
+   * - g_m mismatch, sections and I/Q (RMS)
+     - 1.4%, 1.5%
+     - 3.8%, 2.4%
+     - 1.0%, 1.7%
    * - Output stage gain, pole
-     - 1.87, 1.0 GHz
-     - estimate
+     - 1.72, 1.20 GHz
+     - 1.54, 1.20 GHz
+     - 1.82, 1.27 GHz
 
-With these parameters the model gives, at tt and 800 MHz, 3.04 dB of
-gain, 24.2 MHz of bandwidth and 41.7 dB of rejection at +/-150 MHz (the
-transistors read 2.31 dB, 25.9 MHz and 41.0 dB), 58.6 dB of rejection at
-+/-400 MHz, and an estimated noise figure of 17.8 dB, to which the output
+The model's figures at 800 MHz on those parameters are compared with the
+bench's own whole-macro transient in the table below. Both read the
+rejection on a 10 MHz tone grid with the response bench's code, so the
+transistors' figures differ slightly from those of section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Rejection at +/-150 MHz, model
+     - 40.81 dB
+     - 43.19 dB
+     - 37.81 dB
+     -
+   * - Rejection at +/-150 MHz, transistors
+     - 40.59 dB
+     - 43.18 dB
+     - 37.67 dB
+     -
+   * - Model against transistors
+     - 0.21 dB
+     - 0.005 dB
+     - 0.13 dB
+     - at most 2 dB
+   * - Rejection at +/-400 MHz, model
+     - 57.7 dB
+     - 60.4 dB
+     - 54.5 dB
+     - at least 45 dB (stretch)
+   * - Noise figure, model estimate
+     - 19.4 dB
+     - 19.0 dB
+     - 21.1 dB
+     - at most 12 dB (stretch), missed
+   * - Peak split from the g_m mismatch, model
+     - 0.13 MHz
+     - 0.22 MHz
+     - 0.12 MHz
+     -
+
+The estimated noise figure misses its stretch limit by 7 to 9 dB. The output
 stage, the read-back switches and the transconductors add the most. Input
 near 3 fLO and 5 fLO folds into the passband 4.6 and 8.2 dB below an
-in-band input, because the series capacitors pass the LO's odd harmonics
-almost unfiltered.
+in-band input (model, hand-filled typical parameters), because the series
+capacitors pass the LO's odd harmonics almost unfiltered.
 
 7 Area
 ==============================================================================
@@ -378,7 +454,7 @@ generator, bias block, output stage and sequencer are not drawn yet.
 
 Every row of the specification that is not met or not built stands in
 signoff/pending, which CI prints. At the time of writing these are the
-model bench and its agreement with the transistors, the two stretch rows
-of the model (the estimated noise figure misses its 12 dB), the planted
-circuit faults, the metal density of the capacitor array, the CI time
-budget and the items listed there with their reasons.
+estimated noise figure of the model against its 12 dB stretch row, the
+metal density of the capacitor array, the CI time budget (204.3
+CPU-minutes against 200 in the run of section 4) and the other items
+listed there with their reasons.
