@@ -396,6 +396,10 @@ repository. None comes from the model or an extracted layout.
    of 60 ns; at ss_cold the next burst then woke in 142.4 ns with the same
    switch stress of 1.137 V (scratch copy of function).
 
+   Opening the clock generator bench's window 30 ns after the Settle count
+   instead of 70 ns was refused by the bench's own check that LOEN rises at
+   least 50 ns before the window (ff_hot, 1 GHz, scratch copy of clkgen).
+
    The start-up bench stops 170 ns after enable, 20 ns past the row's
    limit. The clock generator bench spends 10 ns in power-down before the
    sweep burst (it spent 115 ns, a third of the run's time points) and
