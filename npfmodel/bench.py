@@ -256,18 +256,16 @@ def static_figures(log, temp_c):
             "fit": fit, "gm_noise": gm_noise, "out_noise": out_noise}
 
 
-def block_figures(log, temp_c):
-    static = static_figures(log, temp_c)
-    values = static["values"]
-    a_out, pole, a_mismatch = static["fit"]
-    figures = {
+def static_parameter_figures(values, r_d, fit):
+    a_out, pole, a_mismatch = fit
+    return {
         "c_d_pf":             values["c_d_f"] * 1e12,
         "c_p_pf":             values["c_p_f"] * 1e12,
         "c_s_pf":             values["c_s_f"] * 1e12,
         "c_x_ff":             values["c_x_f"] * 1e15,
         "c_in_ff":            values["c_in_f"] * 1e15,
         "c_o_ff":             values["c_o_f"] * 1e15,
-        "r_d_kohm":           static["r_d"] / 1e3,
+        "r_d_kohm":           r_d / 1e3,
         "g_m_ms":             values["g_m_s"] * 1e3,
         "g_out_ms":           values["g_out_s"] * 1e3,
         "a_out":              a_out,
@@ -275,6 +273,12 @@ def block_figures(log, temp_c):
         "a_out_mismatch_pct": a_mismatch * 100,
         "stage_imbalance_pct": abs(a_mismatch) * 100,
     }
+
+
+def block_figures(log, temp_c):
+    static = static_figures(log, temp_c)
+    values = static["values"]
+    figures = static_parameter_figures(values, static["r_d"], static["fit"])
     print("# model bench, blocks alone: no transient, no mismatch samples, no model run")
     print("# g_m of each cell (mS): " + ", ".join(f"{cell} {value * 1e3:.4f}"
                                                 for cell, value in static["gm"].items()))
@@ -401,22 +405,10 @@ def run():
         "fold5_db":          model["fold5_db"],
         "nf_db":             model["nf_db"],
         "split_mhz":         model["split_mhz"],
-        "c_d_pf":            values["c_d_f"] * 1e12,
-        "c_p_pf":            values["c_p_f"] * 1e12,
-        "c_s_pf":            values["c_s_f"] * 1e12,
-        "c_x_ff":            values["c_x_f"] * 1e15,
-        "c_in_ff":           values["c_in_f"] * 1e15,
-        "c_o_ff":            values["c_o_f"] * 1e15,
-        "r_d_kohm":          r_d / 1e3,
-        "g_m_ms":            values["g_m_s"] * 1e3,
-        "g_out_ms":          values["g_out_s"] * 1e3,
+        **static_parameter_figures(values, r_d, (a_out, pole, a_mismatch)),
         "r_on_ohm":          r_on,
         "r_on_out_ohm":      r_on_out,
         "gap_ps":            gap * 1e12,
-        "a_out":             a_out,
-        "out_pole_ghz":      pole / 1e9,
-        "a_out_mismatch_pct": a_mismatch * 100,
-        "stage_imbalance_pct": abs(a_mismatch) * 100,
         "gm_mismatch_sections_pct": m_sections * 100,
         "gm_mismatch_iq_pct": m_iq * 100,
         "gm_noise_pa_rthz":  math.sqrt(max(gm_noise, 0.0)) * 1e12,
