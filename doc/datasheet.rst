@@ -8,7 +8,8 @@ gonpathfilter datasheet
 gonpathfilter is a tunable fourth-order N-path band-pass filter for a
 duty-cycled 0.4 to 1.0 GHz receiver on IHP SG13G2, placed between the LNA
 and the mixer. Its passband follows the LO: a clock at 2 fLO sets the centre,
-and the 3-dB bandwidth stays between 17 and 37 MHz over the corners. Signals
+and the 3-dB bandwidth stays between 16.9 and 36.7 MHz over the corners
+at 400 MHz and 1 GHz. Signals
 150 MHz from the centre are rejected by 37 dB or more at 800 MHz. The macro
 runs from one 1.08 to 1.32 V supply from -40 to 85 C, draws 13 mW at 1 GHz
 and 3.5 uA in power-down, and wakes within 1 dB of its final gain in 143 ns
