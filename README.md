@@ -62,7 +62,7 @@ The core is drawn (doc/core_layout.png) and checked by signoff/npf_core.toml, wh
 | C_d, each of four, tt | 25.43 pF, spread 0.011% (project row, at most 0.5%) | core_caps |
 | P and M of one C_d to the rest of the core | 20.6 fF apart at worst (project row, at most 25 fF) | core_caps |
 
-The whole `.ci/run` of commit 61a96cd took 30 minutes on 8 cores and its simulations used 204.3 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows; this stands in signoff/pending (ci_time). The four planted faults (layout, logic, regulator, output stage) were each caught.
+The whole `.ci/run` of commit 61a96cd took 30 minutes on 8 cores and its simulations used 204.3 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows; the run of commit b2cc593, with the same benches and one more simulation beside it on the machine, used 218.8. This stands in signoff/pending (ci_time). The four planted faults (layout, logic, regulator, output stage) were each caught.
 
 ## 3 Pins
 
