@@ -138,18 +138,20 @@ A count of 0 acts as 1.
      - en_req falls
 
 LOEN rises 2 + n_settle CLKSEQ cycles after en_req. The bias settles within
-103 ns of EN at every corner, so n_settle should give Settle at least
+103 ns of EN at every corner (startup bench, CI run of section 4), so n_settle should give Settle at least
 85 ns (n_settle = 17 at 800 MHz, ceil(85 ns x fLO / 4) in general). The
 gain is within 1 dB of its final value 120 to 144 ns after en_req at
-800 MHz with n_settle = 16 and n_ready = 24. While LOEN is low the LO
+800 MHz with n_settle = 16 and n_ready = 24 (function bench, extracted
+core, CI run of section 4). While LOEN is low the LO
 drivers rest high, and a matched network returns the switch gates' charge
-to VGB when the LO starts, so VGB moves by 69 mV or less. A clamp empties
+to VGB when the LO starts, so VGB moves by 69 mV or less (function bench,
+extracted core, CI run of section 4). A clamp empties
 the switch gates while EN is low, so a burst may start 5 ns after the last
 one ends, from any mode, and wakes as fast as from a long power-down.
 
 The timing of the sequencer is listed in the table below, from the stock
 OpenROAD flow for ihp-sg13g2 with CLKSEQ at 3.333 ns (fLO = 1.2 GHz) and a
-5% derate (bench flow, routed, 129 cells).
+5% derate (bench flow in the CI run of section 4, routed, 129 cells).
 
 .. list-table::
    :header-rows: 1
