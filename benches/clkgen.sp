@@ -20,10 +20,12 @@
 .param t2x      = {0.5/flo}
 .param t_edge   = {0.25*t2x + 60p}
 .param t_r1     = {4*t2x + t_edge}
-.param t_f1     = {t_r1 + 61*t2x}
+.param t_f1     = {t_r1 + 45*t2x}
 .param t_r2     = {t_f1 + 2*ceil(2n/t2x)*t2x}
 .param n_settle = {ceil(85e-9*flo/4)}
-.param t_win0   = {t_r2 + (n_settle + 5)*4*tlo + 70n}
+* LOEN rises about two CLKSEQ periods after the Settle count, so the window
+* opens some 60 ns after LOEN, where VGB has long settled
+.param t_win0   = {t_r2 + (n_settle + 2)*4*tlo + 60n}
 .param t_win1   = {t_win0 + 20*tlo}
 .param t_f2     = {t_r2 + 2*ceil((t_win1 + 1n - t_r2)/(2*t2x))*t2x}
 .param t_r3     = {t_f2 + 2*ceil(10n/(2*t2x))*t2x}

@@ -20,9 +20,11 @@
 * about 20 ns into Filter settling
 .param tcut3    = {tcut2 + 72/flo + 20n}
 .param ten      = {tcut3 + tgap}
-.param tfinal   = {ten + 300n}
+* READY rises about 210 ns after enable (18 + 24 CLKSEQ periods), so the
+* third burst ends some 40 ns into Ready
+.param tfinal   = {ten + 250n}
 .param tagain   = {tfinal + tgap}
-.param tstop    = {tagain + 300n}
+.param tstop    = {tagain + 250n}
 .param tone_emf = 8.944272e-03
 
 .csparam flo     = {flo}

@@ -2,16 +2,17 @@
 * pdown.sp      power-down current after an active burst
 * ==============================================================================
 * The macro wakes, runs its LO, and is put down from Ready while CLK2X keeps
-* running. The current is averaged once the rails have discharged, which
-* takes about 275 ns at ff_hot.
+* running. The current is averaged once the rails have discharged: at
+* ff_hot it falls to within 0.3 uA of its floor about 150 ns after EN
+* falls, so the average starts 200 ns after it.
 
 .param flo      = 8e8
 .param ten      = 5n
 .param n_settle = {ceil(85e-9*flo/4)}
 .param n_ready  = 4
 .param toff     = 140n
-.param tpd0     = {toff + 275n}
-.param tstop    = {toff + 350n}
+.param tpd0     = {toff + 200n}
+.param tstop    = {toff + 275n}
 
 .csparam tpd0   = {tpd0}
 .csparam tstop  = {tstop}

@@ -56,22 +56,15 @@ XCwPG  PGATE VSS   cparasitic c=20f
 * transconductors, and is fed through REPS. Each of its sixteen units takes
 * one copy of the core current, so it runs at the transconductors' current
 * density. Its supply is the VDDG that gives the target g_m.
-XMR01  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2  $ copies of XMC4
-XMR02  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR03  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR04  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR05  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR06  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR07  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR08  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR09  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR10  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR11  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR12  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR13  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR14  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR15  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
-XMR16  REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2
+* The copies are one instance with m = 16. The kit draws threshold and
+* mobility per instance with a sigma of 1/sqrt(m W L), the same as for
+* sixteen instances, and its one 2 nm length draw moves the current by
+* 0.25% at tt, where sixteen draws would average to 0.06%. The 1.1 mV
+* threshold sigma of XMC4, which all copies share, moves it by 1.6%, so
+* the sigma of the REPS current goes from 1.70% to 1.72%. The simulator
+* evaluates every instance in full, so one in place of sixteen shortens
+* each run of the whole macro.
+XMR    REPS  PGATE VDD   VDD  sg13_lv_pmos w=8u   l=0.5u  ng=2 m=16 $ sixteen copies of XMC4
 XMD3   REPS  ENB   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------

@@ -488,6 +488,75 @@ repository. None comes from the model or an extracted layout.
    are changed only while en_req is low; a change during a burst moves the
    end of the current mode and is not tested.
 
+5.18 Where a whole-circuit run spends its time
+   Sampled with perf over the first 120 ns of a response run (tt, 800 MHz,
+   extracted core, scratch copy), 85% of the CPU time goes to the kit's PSP
+   model (its evaluation and the libm calls under it), 0.7% to the rppd
+   model and about 5% to KLU. ngspice's rusage on the whole run: 145,295
+   iterations over 36,360 time points, 11,367 of them rejected, and a
+   matrix load time of 331 of 365 s. An iteration limit of 40 per point
+   left every count unchanged, so the rejected points are truncation
+   rejections, not failed Newton steps; vntol of 1e-5 and abstol of 1e-10
+   changed the iterations by less than 2%, and Gear took 37% more (first
+   200 ns, scratch copies). The cost of a run is the number of MOS
+   instances times the number of iterations, and the core, bias block and
+   clock generator put 414 MOS instances into every whole-circuit run.
+
+5.19 CI budget: one mirror instance and shorter bench timing
+   Kept:
+
+   - The sixteen mirror copies that feed the replica (npf_bias) are one
+     instance with m = 16, 15 fewer instances in every whole-circuit run.
+     The kit scales the threshold and mobility draws by 1/sqrt(m W L), as
+     for sixteen instances; only the 2 nm length draw is no longer
+     averaged, and at 0.5 um it moves the current by 0.25% (scratch DC
+     run) against 1.6% from the shared XMC4. The bias bench at tt reads
+     the same to five digits (VDDG 0.75962 V, VGB 0.59134 V, start 83.0
+     ns, phase margin 66.7 deg), and resp at tt, 800 MHz reads gain 2.293
+     against 2.307 dB, bandwidth 25.95 against 25.92 MHz and the same
+     rejection, the difference of another time-step path (signoff sim,
+     extracted core).
+   - The last two bursts of the function bench last 250 ns instead of
+     300 ns. Read again from the records of the clean-clone CI run of
+     commit b2cc593 with the bursts ended 50 ns early, the wake and the
+     switch stress read the same at all three corners, the selectivity
+     within 0.23 dB and the in-band gain within 0.05 dB; ended 75 ns early
+     the record at ss_cold was refused as not settled. A run at ss_cold
+     (signoff sim, extracted core) read wakes of 143.4 and 143.4 ns against
+     143.4 and 142.4 ns, selectivity 45.12 against 45.32 dB and the same
+     1.137 V of stress. READY rises about 40 ns before the third burst
+     ends, so it still ends from Ready.
+   - The clock generator bench's first burst lasts 45 CLK2X periods
+     instead of 61, and its window opens (n_settle + 2) CLKSEQ periods and
+     60 ns after the second enable instead of (n_settle + 5) periods and
+     70 ns, about 60 ns after LOEN, where its own check asks for 50 ns.
+     At ss_cold (400 MHz, 1 GHz, 1 GHz at 1.32 V) and at ff_hot, 1 GHz
+     (signoff sim, extracted core) the least gaps read 15.6, 28.2, -0.4 and
+     4.1 ps against 15.6, 26.8, -0.5 and 4.1 ps in the CI run, the stress
+     at 1.32 V 1.284 against 1.286 V, and the divider's highest fLO at
+     ss_cold, 1 GHz 1.221 against 1.269 GHz, one cycle of the 4% sweep
+     apart (1.223 GHz at 400 MHz in both). The iterations fell by 12 to
+     17%.
+   - The power-down bench averages its current from 200 to 275 ns after EN
+     falls instead of 275 to 350 ns. Written out in a scratch copy of the
+     CI run's deck at ff_hot, the supply current fell to 3.47 uA in the
+     25 ns from 150 ns after EN fell and then stayed between 3.19 and
+     3.52 uA. The shorter bench read 3.525 against 3.527 uA (signoff sim,
+     extracted core).
+
+   Refused:
+
+   - The response window opened earlier, with the same length. Read again
+     from the 21 response records of the CI run, 0.5 time constant earlier
+     moved the in-band tones by up to 0.19 dB and the ripple at ss_cold,
+     400 MHz by 0.15 dB, and one time constant earlier moved the ripple at
+     tt, 400 MHz by 0.43 dB. The baseband settles no faster than the four
+     time constants allow.
+   - A shorter response window with the same start. At 0.8 of the window
+     the least-squares fit no longer separates the tones from the fLO lines
+     and harmonic families half a bin away: the in-band gain moved by up to
+     15 dB on the same records (0.1 dB at tt, 800 MHz).
+
 6 Whole macro at the corners
 ==============================================================================
 
