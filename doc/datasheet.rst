@@ -175,7 +175,7 @@ OpenROAD flow for ihp-sg13g2 with CLKSEQ at 3.333 ns (fLO = 1.2 GHz) and a
 The figures below come from the transistors, with the core as its
 extracted layout and the clock generator, bias block and output stage as
 schematics with estimated wire loads, in one clean-clone CI run of commit
-61a96cd (``signoff run signoff/gonpathfilter.toml``), which ended in
+ad831e6 (``signoff run signoff/gonpathfilter.toml``), which ended in
 SIGNOFF PASS. Mismatch figures are
 four fixed-seed samples at tt. Gain is referred to the voltage that a
 matched 100 ohm load would see.
@@ -191,45 +191,45 @@ matched 100 ohm load would see.
      - Limit
    * - Gain
      - fLO = 800 MHz
-     - 2.31 dB
+     - 2.29 dB
      - 0.41 dB
      - 2.61 dB
      - at least -3 dB
    * - Gain
      - fLO = 1 GHz
      - 0.82 dB
-     - -1.86 dB
+     - -1.89 dB
      - 1.81 dB
      -
    * - 3-dB bandwidth
      - fLO = 400 MHz
-     - 25.2 MHz
+     - 25.1 MHz
      - 16.9 MHz
      - 35.0 MHz
      - 12 to 40 MHz
    * - 3-dB bandwidth
      - fLO = 1 GHz
-     - 27.1 MHz
-     - 18.5 MHz
+     - 27.0 MHz
+     - 18.6 MHz
      - 36.7 MHz
      - 12 to 40 MHz
    * - Rejection at +/-150 MHz, worse side
      - fLO = 800 MHz
      - 41.0 dB
-     - 44.2 dB
+     - 43.6 dB
      - 37.4 dB
      - at least 30 dB
    * - Rejection at +/-150 MHz, worse side
      - fLO = 1 GHz
-     - 38.7 dB
-     - 41.4 dB
-     - 35.5 dB
+     - 38.6 dB
+     - 41.2 dB
+     - 35.6 dB
      -
    * - Passband ripple
      - fLO = 400 MHz
      - 0.27 dB
      - 0.07 dB
-     - 0.67 dB
+     - 0.68 dB
      - at most 1 dB
    * - Supply power
      - fLO = 1 GHz
@@ -268,11 +268,11 @@ matched 100 ohm load would see.
      - above 2 GHz
      - at least 1.2 GHz
 
-In the mismatch sample the gain at 800 MHz lies between 2.24 and 2.80 dB,
-the bandwidth between 23.8 and 25.9 MHz at 400 MHz and between 26.7 and
-27.9 MHz at 1 GHz, and the rejection at 800 MHz between 39.4 and 41.0 dB.
-At ss, -40 C and 1.32 V the switch gate reaches 1.29 V. The output holds a
-line at fLO 26 to 32 dB below an in-band tone, the read-back of the
+In the mismatch sample the gain at 800 MHz lies between 1.84 and 2.52 dB,
+the bandwidth between 25.5 and 26.0 MHz at 400 MHz and between 27.6 and
+28.5 MHz at 1 GHz, and the rejection at 800 MHz between 38.8 and 40.9 dB.
+At ss, -40 C and 1.32 V the switch gate reaches 1.28 V. The output holds a
+line at fLO 26 to 31 dB below an in-band tone, the read-back of the
 baseband offsets, and products at 3 fLO 12 to 16 dB below the in-band tones,
 as a four-step read-back gives.
 
@@ -376,7 +376,7 @@ The parameters of the CI run of section 4 are listed in the table below.
      - 18.3, 146 ohm
    * - Phase gap at VGB + 50 mV
      - 9.3 ps
-     - 20.8 ps
+     - 20.6 ps
      - 7.5 ps
    * - R_d
      - 2.51 kohm
@@ -387,9 +387,9 @@ The parameters of the CI run of section 4 are listed in the table below.
      - 2.10, 0.19 mS
      - 3.77, 0.52 mS
    * - g_m mismatch, sections and I/Q (RMS)
-     - 1.4%, 1.5%
-     - 3.8%, 2.4%
-     - 1.0%, 1.7%
+     - 0.6%, 1.5%
+     - 2.5%, 1.9%
+     - 1.1%, 1.3%
    * - Output stage gain, pole
      - 1.72, 1.20 GHz
      - 1.54, 1.20 GHz
@@ -409,19 +409,19 @@ transistors' figures differ slightly from those of section 4.
      - ff_hot
      - Limit
    * - Rejection at +/-150 MHz, model
-     - 40.81 dB
-     - 43.19 dB
+     - 40.79 dB
+     - 43.17 dB
      - 37.81 dB
      -
    * - Rejection at +/-150 MHz, transistors
-     - 40.59 dB
-     - 43.18 dB
-     - 37.67 dB
+     - 40.63 dB
+     - 42.70 dB
+     - 37.58 dB
      -
    * - Model against transistors
-     - 0.21 dB
-     - 0.005 dB
-     - 0.13 dB
+     - 0.16 dB
+     - 0.47 dB
+     - 0.23 dB
      - at most 2 dB
    * - Rejection at +/-400 MHz, model
      - 57.7 dB
@@ -434,9 +434,9 @@ transistors' figures differ slightly from those of section 4.
      - 21.1 dB
      - at most 12 dB (stretch), missed
    * - Peak split from the g_m mismatch, model
-     - 0.13 MHz
-     - 0.22 MHz
-     - 0.12 MHz
+     - 0.06 MHz
+     - 0.14 MHz
+     - 0.14 MHz
      -
 
 The estimated noise figure misses its stretch limit by 7 to 9 dB. The output
@@ -458,6 +458,6 @@ generator, bias block, output stage and sequencer are not drawn yet.
 Every row of the specification that is not met or not built stands in
 signoff/pending, which CI prints. At the time of writing these are the
 estimated noise figure of the model against its 12 dB stretch row, the
-metal density of the capacitor array, the CI time budget (204.3
-CPU-minutes against 200 in the run of section 4) and the other items
-listed there with their reasons.
+metal density of the capacitor array and the other items listed there
+with their reasons. The CI run of section 4 used 172.3 of the 200
+CPU-minutes that its budget allows.

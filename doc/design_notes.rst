@@ -544,6 +544,22 @@ repository. None comes from the model or an extracted layout.
      3.52 uA. The shorter bench read 3.525 against 3.527 uA (signoff sim,
      extracted core).
 
+   The clean-clone CI run of commit ad831e6 with these changes used 172.3
+   CPU-minutes against 204.3 for commit 61a96cd, and ended in SIGNOFF
+   PASS. Two effects of the single mirror instance show in it. The
+   mismatch samples are other draws, because the kit draws its numbers
+   instance by instance in netlist order: the gain at 800 MHz now spans
+   1.84 to 2.52 dB against 2.24 to 2.80 dB, and the model bench's g_m
+   mismatch between sections reads 2.5% at ss_cold against 3.8%. And the
+   rejection at ss_cold, where the stopband tones lie furthest down, moved
+   as far as a different time-step path moves it: 43.57 against 44.19 dB
+   at -150 MHz in resp at 800 MHz (the reltol 1e-4 reference of 5.16 read
+   43.94 dB), and 42.70 against 43.18 dB in the model bench's own
+   transient, which took the model agreement at ss_cold from 0.005 to
+   0.47 dB. At tt and ff_hot every nominal figure stayed within 0.1 dB
+   (the rejection at 1 GHz; the gains within 0.02 dB), 0.04 MHz, 1 ns and
+   0.4 ps.
+
    Refused:
 
    - The response window opened earlier, with the same length. Read again

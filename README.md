@@ -18,34 +18,34 @@ Each switch gate takes its LO phase through a 2 pF coupling capacitor and rests 
 
 ## 2 Results
 
-The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit 61a96cd in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
+The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit ad831e6 in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, tt | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 800 MHz, re matched load | at least -3 dB | 2.31 dB | 0.41 dB | 2.61 dB | 2.24 to 2.80 dB | resp |
-| 3-dB bandwidth at 400 MHz | 12 to 40 MHz | 25.2 MHz | 16.9 MHz | 35.0 MHz | 23.8 to 25.9 MHz | resp |
-| 3-dB bandwidth at 1 GHz | 12 to 40 MHz | 27.1 MHz | 18.5 MHz | 36.7 MHz | 26.7 to 27.9 MHz | resp |
-| Rejection at +/-150 MHz, 800 MHz, worse side | at least 30 dB | 41.0 dB | 44.2 dB | 37.4 dB | 39.4 to 41.0 dB | resp |
-| Passband ripple at 400 MHz (project row) | at most 1 dB | 0.27 dB | 0.07 dB | 0.67 dB | | resp |
+| Gain at 800 MHz, re matched load | at least -3 dB | 2.29 dB | 0.41 dB | 2.61 dB | 1.84 to 2.52 dB | resp |
+| 3-dB bandwidth at 400 MHz | 12 to 40 MHz | 25.1 MHz | 16.9 MHz | 35.0 MHz | 25.5 to 26.0 MHz | resp |
+| 3-dB bandwidth at 1 GHz | 12 to 40 MHz | 27.0 MHz | 18.6 MHz | 36.7 MHz | 27.6 to 28.5 MHz | resp |
+| Rejection at +/-150 MHz, 800 MHz, worse side | at least 30 dB | 41.0 dB | 43.6 dB | 37.4 dB | 38.8 to 40.9 dB | resp |
+| Passband ripple at 400 MHz (project row) | at most 1 dB | 0.27 dB | 0.07 dB | 0.68 dB | | resp |
 | Supply power at 1 GHz | at most 20 mW | 13.0 mW | | | | resp |
 | Wake-up to within 1 dB, 800 MHz | at most 250 ns | 131.5 ns | 143.4 ns | 119.7 ns | | function |
-| Wake-up 5 ns after a power-down from Ready (project row) | at most 250 ns | 131.5 ns | 142.4 ns | 119.7 ns | | function |
-| In-band over +150 MHz gain, 800 MHz | at least 30 dB | 41.7 dB | 45.3 dB | 37.6 dB | | function |
+| Wake-up 5 ns after a power-down from Ready (project row) | at most 250 ns | 131.5 ns | 143.4 ns | 119.7 ns | | function |
+| In-band over +150 MHz gain, 800 MHz | at least 30 dB | 41.7 dB | 45.1 dB | 37.6 dB | | function |
 | Input switch gate stress, four bursts (project row) | at most 1.4 V | 1.05 V | 1.14 V | 1.12 V | | function |
-| Input switch gate stress at ss, -40 C, 1.32 V (project row) | at most 1.4 V | | 1.29 V | | | clkgen |
+| Input switch gate stress at ss, -40 C, 1.32 V (project row) | at most 1.4 V | | 1.28 V | | | clkgen |
 | Power-down current | at most 10 uA | | | 3.53 uA | | pdown |
 | Worst loop phase margin (VDDG regulator) | at least 45 deg | 66.7 deg | 73.6 deg | 63.5 deg | | loopstb |
 | Bias start-up from zero state | at most 150 ns | 86.4 ns | 102.8 ns | 70.8 ns | | startup |
-| Least LO phase gap at VGB + 50 mV, 400 MHz / 1 GHz (project row) | at least 0 ps | 8.8 / 5.7 ps | 15.6 / 26.8 ps | 6.9 / 4.1 ps | | clkgen |
+| Least LO phase gap at VGB + 50 mV, 400 MHz / 1 GHz (project row) | at least 0 ps | 8.8 / 6.1 ps | 15.6 / 28.2 ps | 6.9 / 4.1 ps | | clkgen |
 | Highest fLO that the divider divides (project row) | at least 1.2 GHz | 1.85 GHz | 1.22 GHz | 2 GHz (top of the sweep) | | clkgen |
 | LO pulses before LOEN (project row) | 0 | 0 | 0 | 0 | | clkgen |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 (2,000 bursts, 768 reset checks) | | | | logic |
 | Sequencer setup and hold slack, slow / fast corner, 5% derate | at least 0 ns | 0.63 and 0.23 / 1.59 and 0.07 ns, 0 routing violations | | | | flow |
-| Model against transistors, rejection at +/-150 MHz, 800 MHz | at most 2 dB | 0.21 dB | 0.005 dB | 0.13 dB | | model |
+| Model against transistors, rejection at +/-150 MHz, 800 MHz | at most 2 dB | 0.16 dB | 0.47 dB | 0.23 dB | | model |
 | Model rejection at +/-400 MHz, 800 MHz (stretch) | at least 45 dB | 57.7 dB | 60.4 dB | 54.5 dB | | model |
 | Model noise figure estimate, 800 MHz (stretch) | at most 12 dB | 19.4 dB | 19.0 dB | 21.1 dB | | model |
 
-The two wake-ups read alike to within the 1 ns stride of the measurement at each corner. Other figures of the same run: the gain at 1 GHz is 0.82 dB at tt, -1.86 dB at ss_cold and 1.81 dB at ff_hot, and the rejection at 1 GHz is 38.7, 41.4 and 35.5 dB. Products of the read-back at 3 fLO lie 12 to 16 dB below the strongest in-band tone at every corner and fLO, as a four-step read-back gives, and those at 2 fLO 43 to 59 dB below (bench resp, hd3_dbc and hd2_dbc; the shorter window resolves the 2 fLO products to a few dB only). The output carries a line at fLO 26 to 32 dB below the in-band tone, the read-back of the baseband offsets (function, flo_line_dbc). At 1 GHz the LO path takes 6.9 mW at tt with a 52 ps gate edge (clkgen), and VGB moves by 20 mV at tt and 69 mV at ss_cold when the LO starts, returning within 50 mV in 4.1 ns or less (function, vgb_dip_v and vgb_recovery_ns). The VDDG loop has 63 to 74 deg and the VGB follower's loop 117 deg of phase margin (loopstb, pm_vgb_deg in its log).
+The two wake-ups read alike at each corner. Other figures of the same run: the gain at 1 GHz is 0.82 dB at tt, -1.89 dB at ss_cold and 1.81 dB at ff_hot, and the rejection at 1 GHz is 38.6, 41.2 and 35.6 dB. Products of the read-back at 3 fLO lie 12 to 16 dB below the strongest in-band tone at every corner and fLO, as a four-step read-back gives, and those at 2 fLO 43 to 61 dB below (bench resp, hd3_dbc and hd2_dbc; the shorter window resolves the 2 fLO products to a few dB only). The output carries a line at fLO 26 to 31 dB below the in-band tone, the read-back of the baseband offsets (function, flo_line_dbc). At 1 GHz the LO path takes 6.9 mW at tt with a 52 ps gate edge (clkgen), and VGB moves by 20 mV at tt and 69 mV at ss_cold when the LO starts, returning within 50 mV in 4.1 ns or less (function, vgb_dip_v and vgb_recovery_ns). The VDDG loop has 63 to 74 deg and the VGB follower's loop 116 to 117 deg of phase margin (loopstb, pm_vgb_deg in its log).
 
 The datasheet (doc/datasheet.rst) gives the model's parameters at each corner and the curves. The tone gains of five resp runs of that CI run (extracted core) are plotted below.
 
@@ -62,7 +62,7 @@ The core is drawn (doc/core_layout.png) and checked by signoff/npf_core.toml, wh
 | C_d, each of four, tt | 25.43 pF, spread 0.011% (project row, at most 0.5%) | core_caps |
 | P and M of one C_d to the rest of the core | 20.6 fF apart at worst (project row, at most 25 fF) | core_caps |
 
-The whole `.ci/run` of commit 61a96cd took 30 minutes on 8 cores and its simulations used 204.3 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows; the run of commit b2cc593, with the same benches and one more simulation beside it on the machine, used 218.8. This stands in signoff/pending (ci_time). The four planted faults (layout, logic, regulator, output stage) were each caught.
+The whole `.ci/run` of commit ad831e6 took 25 minutes on 8 cores and its simulations used 172.3 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows. By the wall time of each run folder, the response bench took about 101 of them, the function bench 26, the clock generator bench 22, the model bench 10, the start-up bench 7 and the power-down bench 4 (design notes 5.18 and 5.19 say where the time goes). The four planted faults (layout, logic, regulator, output stage) were each caught.
 
 ## 3 Pins
 
