@@ -16,6 +16,7 @@
 
 .csparam tpd0   = {tpd0}
 .csparam tstop  = {tstop}
+.csparam vdd    = {vdd}
 
 .include ../cells/npf_top.spice
 .include clock.inc
@@ -33,7 +34,22 @@ Xdut     vdd 0 in_p in_n out_p out_n clk2x en pre loen clkseq npf_top
 Clp      out_p    0        0.5p
 Cln      out_n    0        0.5p
 
+* Every clock generator node that drives a gate. The inner nodes of the
+* stacks float by design and drive none.
 .save i(vdd) v(en) v(loen)
++ v(xdut.xclkgen.ckr) v(xdut.xclkgen.ck) v(xdut.xclkgen.ckm) v(xdut.xclkgen.ckb) v(xdut.xclkgen.enb)
++ v(xdut.xclkgen.na) v(xdut.xclkgen.pa1) v(xdut.xclkgen.pab) v(xdut.xclkgen.pa)
++ v(xdut.xclkgen.nb) v(xdut.xclkgen.pb1) v(xdut.xclkgen.pbb) v(xdut.xclkgen.pb)
++ v(xdut.xclkgen.mx) v(xdut.xclkgen.my) v(xdut.xclkgen.sx) v(xdut.xclkgen.sy)
++ v(xdut.xclkgen.ea1x) v(xdut.xclkgen.ea1y) v(xdut.xclkgen.ea2x) v(xdut.xclkgen.ea)
++ v(xdut.xclkgen.eb1x) v(xdut.xclkgen.eb1y) v(xdut.xclkgen.eb) v(xdut.xclkgen.rb) v(xdut.xclkgen.locb)
++ v(xdut.xclkgen.p1b) v(xdut.xclkgen.lo1a) v(xdut.xclkgen.lo1b) v(xdut.lo1)
++ v(xdut.xclkgen.p2b) v(xdut.xclkgen.lo2a) v(xdut.xclkgen.lo2b) v(xdut.lo2)
++ v(xdut.xclkgen.p3b) v(xdut.xclkgen.lo3a) v(xdut.xclkgen.lo3b) v(xdut.lo3)
++ v(xdut.xclkgen.p4b) v(xdut.xclkgen.lo4a) v(xdut.xclkgen.lo4b) v(xdut.lo4) v(xdut.loc)
++ v(xdut.xclkgen.rk) v(xdut.xclkgen.rkb) v(xdut.xclkgen.c1x) v(xdut.xclkgen.c1y)
++ v(xdut.xclkgen.c2x) v(xdut.xclkgen.c2y) v(xdut.xclkgen.c3x) v(xdut.xclkgen.c3y)
++ v(xdut.xclkgen.c4x) v(xdut.xclkgen.c4y) v(clkseq)
 .tran 10p {tstop} 0 {1/(16*flo)}
 
 .control
@@ -41,6 +57,35 @@ run
 meas tran pd_avg avg i(vdd) from=$&tpd0 to=$&tstop
 let pd_ua = -pd_avg*1e6
 echo "pd_ua = $&pd_ua"
+
+* Largest distance of those nodes from the nearer rail over the averaging
+* span, where CLK2X keeps running through both of its levels. A node that
+* a device holds stays near its rail; one that no device holds drifts
+* towards mid-supply and leaves the next wake-up to chance.
+let worst = 0
+let tt = time
+let span = (tt ge tpd0)*(tt le tstop)
+foreach node ckr ck ckm ckb enb na pa1 pab pa nb pb1 pbb pb mx my sx sy ea1x ea1y ea2x ea eb1x eb1y eb rb locb p1b lo1a lo1b p2b lo2a lo2b p3b lo3a lo3b p4b lo4a lo4b rk rkb c1x c1y c2x c2y c3x c3y c4x c4y
+  let node_v = v(xdut.xclkgen.$node)
+  let off = vecmax(((node_v lt vdd/2)*node_v + (node_v ge vdd/2)*(vdd - node_v))*span)
+  echo "node $node: $&off V from its rail"
+  if off gt worst
+    let worst = off
+    set worst_node = $node
+  end
+end
+foreach node xdut.lo1 xdut.lo2 xdut.lo3 xdut.lo4 xdut.loc clkseq
+  let node_v = v($node)
+  let off = vecmax(((node_v lt vdd/2)*node_v + (node_v ge vdd/2)*(vdd - node_v))*span)
+  echo "node $node: $&off V from its rail"
+  if off gt worst
+    let worst = off
+    set worst_node = $node
+  end
+end
+echo "worst clock generator node in power-down: $worst_node"
+let clkgen_rail_v = worst
+echo "clkgen_rail_v = $&clkgen_rail_v"
 .endc
 
 .end

@@ -573,6 +573,17 @@ repository. None comes from the model or an extracted layout.
      and harmonic families half a bin away: the in-band gain moved by up to
      15 dB on the same records (0.1 dB at tt, 800 MHz).
 
+5.20 Clock generator nodes in power-down
+   The power-down bench now also reads, over its averaging span, how far
+   each of the 54 clock generator nodes that drive a gate moves from its
+   rail while CLK2X keeps running (figure clkgen_rail_v, project row
+   pdown_clkgen_rails at most 0.15 V). At ff_hot every node stayed within
+   7.3 mV of its rail but ckr, which dipped by 0.103 V at the CLK2X edges:
+   with EN low its stack's middle node is open, and the clock device
+   shares ckr's charge with it (signoff sim, extracted core). The inverters
+   that ckr drives see a pMOS at 0.1 V of gate drive for a moment, which
+   the power-down current of 3.53 uA already contains.
+
 6 Whole macro at the corners
 ==============================================================================
 
