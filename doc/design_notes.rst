@@ -584,6 +584,35 @@ repository. None comes from the model or an extracted layout.
    that ckr drives see a pMOS at 0.1 V of gate drive for a moment, which
    the power-down current of 3.53 uA already contains.
 
+5.21 Tolerance references at 400 MHz and 1 GHz
+   Response runs with reltol of 1e-4 and xtrtol of 1 (scratch copies of the
+   decks of the clean-clone CI run of commit ad831e6, extracted core) took
+   688 to 935 CPU-s, about three times the CI's runs. Against them the CI
+   setting read:
+
+   - tt, 400 MHz: every passband tone within 0.03 dB, ripple 0.269 against
+     0.265 dB, rejection 43.44 against 43.48 dB on the worse side and
+     47.92 against 48.32 dB on the other.
+   - tt, 1 GHz: passband within 0.04 dB, both rejection tones within
+     0.08 dB.
+   - ss_cold, 400 MHz: passband within 0.04 dB, rejection 48.18 against
+     48.25 dB on the worse side and 52.38 against 52.87 dB on the other.
+   - ss_cold, 1 GHz: tones inside the 3-dB band within 0.17 dB and the
+     passband's outer tones within 0.25 dB, bandwidth 18.58 against 18.76
+     MHz, rejection 41.16 against 41.56 dB on the worse side and 44.01
+     against 43.73 dB on the other.
+
+   At the +/-150 MHz tones every difference is within 0.5 dB (0.51 dB at
+   ss_cold, 800 MHz in 5.16), and on the worse side of these four runs the
+   CI setting reads less rejection than the reference, by 0.04 to 0.40 dB.
+   In band the setting holds 0.1 dB at tt and at ss_cold, 400 MHz, but not
+   at ss_cold, 800 MHz and 1 GHz, where it reads up to 0.25 dB off. Every
+   row keeps a margin far beyond that (the gain at ss_cold is 0.41 dB
+   against -3 dB, the narrowest bandwidth 16.9 MHz against 12 MHz), and
+   the reference's tolerances would take the CI to more than twice its
+   budget, so the setting stays and the in-band difference at ss_cold
+   stays listed.
+
 6 Whole macro at the corners
 ==============================================================================
 
