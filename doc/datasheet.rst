@@ -271,7 +271,12 @@ matched 100 ohm load would see.
 In the mismatch sample the gain at 800 MHz lies between 1.84 and 2.52 dB,
 the bandwidth between 25.5 and 26.0 MHz at 400 MHz and between 27.6 and
 28.5 MHz at 1 GHz, and the rejection at 800 MHz between 38.8 and 40.9 dB.
-At ss, -40 C and 1.32 V the switch gate reaches 1.28 V. The output holds a
+At ss, -40 C and 1.32 V the switch gate reaches 1.28 V. With the in-band
+tone and a blocker 150 MHz above it at equal level, the peak switch gate to
+channel voltage there reads 1.29 V at -25 dBm per tone, 1.31 V at -15 dBm
+and 1.44 V at -5 dBm (function bench at 800 MHz, extracted core, design
+notes section 7), so inputs up to -15 dBm per tone keep the switches
+within the 1.4 V stress limit. The output holds a
 line at fLO 26 to 31 dB below an in-band tone, the read-back of the
 baseband offsets, and products at 3 fLO 12 to 16 dB below the in-band tones,
 as a four-step read-back gives.

@@ -720,6 +720,17 @@ output stage as its load) gives the figures below, on the final cell.
 The gate stress at ss, -40 C, 1.32 V is now held by its own project row
 (switch_stress_hv) on the clock generator bench.
 
+With input the stress grows slowly up to about -15 dBm. The function bench
+at ss, -40 C, 1.32 V and 800 MHz, with the in-band tone and the blocker
+150 MHz above it at equal level, read the following peak gate-to-channel
+voltages of an input switch (extracted core; -40 dBm from signoff sim, the
+other levels from scratch copies of its deck with the tone level raised):
+1.281 V at -40 dBm per tone, 1.290 V at -25 dBm, 1.314 V at -15 dBm and
+1.437 V at -5 dBm, where the switch node rises 1.44 V above the gate of a
+switch that is off. At -15 and -5 dBm the measurement refused the wake-up as
+unsettled; only the stress was read from the records. Inputs up to -15 dBm
+per tone keep the switches inside the 1.4 V of the gate stress rows.
+
 The core bench at 800 MHz (the core on the real clock generator, bias block
 and output stage) and the output stage alone (bench outstage) give the
 figures below on the final cells. The core bench's gain is that of the core
