@@ -305,14 +305,18 @@ figure; none comes from the model or an extracted layout yet.
      - At 0.6 CPU-s per simulated ns the budget keeps about 2% slack once the
        model's transistor run and the extracted core are added.
      - CI
-     - Open: the clock generator is the largest remaining lever.
-     - pending (ci_time).
+     - Closed: a response window of half a step's period, shorter function,
+       clock generator and power-down decks and one instance for the
+       replica mirror's sixteen copies (design notes 5.15 and 5.19).
+     - clean-clone CI run of commit ad831e6, 172.3 CPU-minutes.
    * - R38
      - Switch stress at the 1.32 V crossing leaves about 30 mV for signal.
      - margin
-     - Open; the input level at which the switches reach 1.4 V is not
-       stated yet.
-     - pending (switch_stress_level).
+     - Closed: inputs up to -15 dBm per tone keep the switches at 1.31 V
+       or less at that crossing; -5 dBm reaches 1.44 V (design notes,
+       section 7, and the datasheet).
+     - function bench at ss, -40 C, 1.32 V, extracted core (signoff sim
+       and scratch copies with the tone level raised).
    * - R39
      - The master output also clocks the CLKSEQ ring, so the two quadrature
        selects carry unequal loads.
@@ -396,8 +400,8 @@ sharing the machine. The whole ``signoff run`` then took 4248 s for its spec
 check with other work on the machine, and 2517 s (42 minutes) on 8 otherwise
 idle cores, against an aim of 30 minutes and a limit of 120. Device evaluation
 takes 90% of each run (about 2 ms per Newton iteration for some 350 PSP
-devices), and the clock generator holds half of the devices. The aim is
-listed as open (ci_time in signoff/pending).
+devices), and the clock generator holds half of the devices. The aim was
+listed as open until the later rounds below met it.
 
 After xtrtol=3 and method=trap (design notes, section 5.8), the response
 bench at 1 GHz took 381 CPU-s for 472 ns on an idle core, against 717 s
@@ -437,4 +441,6 @@ The clean-clone ``.ci/run`` of commit ebb6600 ran eight simulations at once
 on 8 cores, took 42 minutes, and its simulations used 302 CPU-minutes
 (the children's user and system time of ``signoff run``), more than the
 estimate because eight runs at once slow each run. Both are above the
-200 CPU-minutes a 2-core CI machine allows, which stays listed (ci_time).
+200 CPU-minutes a 2-core CI machine allows. Later rounds (design notes 5.12
+to 5.19) brought the clean-clone run of commit ad831e6 to 172.3
+CPU-minutes and 25 minutes on 8 cores.
