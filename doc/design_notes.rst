@@ -850,6 +850,32 @@ extraction in the capacitance bench.
    the gaps read 5.7 ps at tt, 4.1 ps at ff_hot and 2.2 ps at tt with
    1.32 V.
 
+8.8 Transconductor power on the extracted core
+   The core bench at tt, 800 MHz reads 0.789 mW of transconductor supply
+   on the extracted core and 0.872 mW on the schematic, at VDDG of 0.7594
+   and 0.7592 V. At the operating point, with the LO parked and VDDG,
+   VCM and VGB held at the same values, both netlists draw 0.733 mW and
+   put the baseband nodes at 0.3861 V (scratch .op decks on the cells of
+   both runs), so the difference comes from the running LO. Written out
+   from scratch copies of both runs, S1IP carries a line at 2 fLO of
+   32.5 mV peak on the schematic and 20.5 mV on the extracted core, with
+   the same 4.0 mV RMS of tones below 200 MHz. Each baseband node takes
+   the gates of four switches on two opposite phases, so their gate
+   coupling puts a common-mode line at 2 fLO on it. The transconductors'
+   current grows with the square of that swing, since their devices run
+   near weak inversion: the excess over the operating point is 0.139 mW
+   for 26.7 mV RMS of ripple and 0.056 mW for 16.5 mV, a ratio of 2.5
+   against 2.6 for the squares. Their g_m grows alike, which is the 0.45 dB
+   of gain.
+
+   The coupling differs because the extracted devices carry the kit's
+   post-layout flag (pre_layout=0), which shortens the nMOS overlap length
+   from 29.4 to 20.4 nm and so drops about 9 fF per side of each input
+   switch, the kit's estimate of the gate-to-contact fringe; Magic's
+   extraction adds back only the wiring, 0.88 and 0.90 fF between S1IP
+   and the two gates on it. The true coupling lies between the two
+   netlists, and with it the transconductor power and g_m.
+
 9 Model
 ==============================================================================
 
