@@ -283,10 +283,10 @@ as a four-step read-back gives.
 
 The switch gates couple a common-mode line at 2 fLO onto the baseband
 nodes, and the transconductors' current and g_m grow with its square. The
-extracted core, whose devices drop the kit's estimate of gate-to-contact
-fringe capacitance, reads 0.79 mW of transconductor supply at tt and
-800 MHz; the core's schematic, which keeps it, reads 0.87 mW and 0.45 dB
-more gain (core bench, design notes 8.8). The part's figures lie between.
+extracted core, whose baseband nodes carry the capacitance of the C_d
+array's wiring, reads 0.79 mW of transconductor supply at tt and 800 MHz;
+the core's schematic reads 0.87 mW and 0.45 dB more gain (core bench,
+design notes 8.8).
 
 5 Typical curves
 ==============================================================================

@@ -868,13 +868,28 @@ extraction in the capacitance bench.
    against 2.6 for the squares. Their g_m grows alike, which is the 0.45 dB
    of gain.
 
-   The coupling differs because the extracted devices carry the kit's
-   post-layout flag (pre_layout=0), which shortens the nMOS overlap length
-   from 29.4 to 20.4 nm and so drops about 9 fF per side of each input
-   switch, the kit's estimate of the gate-to-contact fringe; Magic's
-   extraction adds back only the wiring, 0.88 and 0.90 fF between S1IP
-   and the two gates on it. The true coupling lies between the two
-   netlists, and with it the transconductor power and g_m.
+   Two causes were found, in scratch copies of the core bench:
+
+   - The extracted baseband nodes carry more capacitance: 1.27 pF each at
+     2 fLO with the node pairs driven in common mode, against 0.97 pF on
+     the schematic (scratch AC decks), from the wiring and plates of the
+     C_d array, which the cap_cmim model leaves out. 0.30 pF from each
+     baseband node to VSS took the schematic from 0.872 to 0.823 mW and its
+     ripple from 27.2 to 21.7 mV RMS, about 60% of the difference.
+   - The extracted devices carry the kit's post-layout flag (pre_layout=0),
+     which shortens the nMOS overlap length from 29.4 to 20.4 nm, the
+     kit's estimate of the gate-to-contact fringe, and Magic's extraction
+     adds back only the wiring (0.88 and 0.90 fF between S1IP and the two
+     gates on it). With the flag set back to 1 on the extracted devices
+     the power read 0.799 mW, about 12% of the difference. The same
+     change narrowed the least LO phase gap at ff_hot, 1 GHz from 4.1 to
+     0.2 ps (clkgen; gap_12, after LO1) and moved the ripple at ff_hot,
+     400 MHz from 0.678 to 0.648 dB (resp; signoff sim on a scratch copy
+     of the merged extraction). Silicon has both the fringe and the
+     wiring, so the gap's margin at ff_hot is smaller than the extracted
+     core shows; it stays listed (extracted_fringe).
+
+   The remaining 0.024 mW is not traced to a cause.
 
 9 Model
 ==============================================================================
