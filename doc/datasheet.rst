@@ -470,6 +470,10 @@ generator, bias block, output stage and sequencer are not drawn yet.
 Every row of the specification that is not met or not built stands in
 signoff/pending, which CI prints. At the time of writing these are the
 estimated noise figure of the model against its 12 dB stretch row, the
-metal density of the capacitor array and the other items listed there
-with their reasons. The CI run of section 4 used 172.3 of the 200
-CPU-minutes that its budget allows.
+metal density of the capacitor array, the in-band accuracy of the CI's
+time step at ss_cold (up to
+0.25 dB from a tighter reference) and the margin of the LO phase gap at
+ff_hot, 1 GHz if the switch gates carry the fringe capacitance that the
+extraction leaves out (0.2 ps instead of 4.1 ps), each with its reason.
+The CI run of section 4 used 172.3 of the 200 CPU-minutes that its budget
+allows.
