@@ -175,7 +175,7 @@ OpenROAD flow for ihp-sg13g2 with CLKSEQ at 3.333 ns (fLO = 1.2 GHz) and a
 The figures below come from the transistors, with the core as its
 extracted layout and the clock generator, bias block and output stage as
 schematics with estimated wire loads, in one clean-clone CI run of commit
-ad831e6 (``signoff run signoff/gonpathfilter.toml``), which ended in
+4dfdc50 (``signoff run signoff/gonpathfilter.toml``), which ended in
 SIGNOFF PASS. Mismatch figures are
 four fixed-seed samples at tt. Gain is referred to the voltage that a
 matched 100 ohm load would see.
@@ -271,6 +271,9 @@ matched 100 ohm load would see.
 In the mismatch sample the gain at 800 MHz lies between 1.84 and 2.52 dB,
 the bandwidth between 25.5 and 26.0 MHz at 400 MHz and between 27.6 and
 28.5 MHz at 1 GHz, and the rejection at 800 MHz between 38.8 and 40.9 dB.
+In four fixed-seed samples at ff_hot the ripple at 400 MHz lies between
+0.54 and 0.72 dB. In power-down every clock generator node that drives a
+gate stays within 0.103 V of its rail at ff_hot while CLK2X runs.
 At ss, -40 C and 1.32 V the switch gate reaches 1.28 V. With the in-band
 tone and a blocker 150 MHz above it at equal level, the peak switch gate to
 channel voltage there reads 1.29 V at -25 dBm per tone, 1.31 V at -15 dBm
@@ -471,9 +474,8 @@ Every row of the specification that is not met or not built stands in
 signoff/pending, which CI prints. At the time of writing these are the
 estimated noise figure of the model against its 12 dB stretch row, the
 metal density of the capacitor array, the in-band accuracy of the CI's
-time step at ss_cold (up to
-0.25 dB from a tighter reference) and the margin of the LO phase gap at
-ff_hot, 1 GHz if the switch gates carry the fringe capacitance that the
-extraction leaves out (0.2 ps instead of 4.1 ps), each with its reason.
-The CI run of section 4 used 172.3 of the 200 CPU-minutes that its budget
-allows.
+time step at ss_cold (up to 0.25 dB from a tighter reference) and the
+margin of the LO phase gap at ff_hot, 1 GHz if the switch gates carry the
+fringe capacitance that the extraction leaves out (0.2 ps instead of
+4.1 ps), each with its reason. The CI run of section 4 used 186.0 of the
+200 CPU-minutes that its budget allows.

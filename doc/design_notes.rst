@@ -558,7 +558,9 @@ repository. None comes from the model or an extracted layout.
    transient, which took the model agreement at ss_cold from 0.005 to
    0.47 dB. At tt and ff_hot every nominal figure stayed within 0.1 dB
    (the rejection at 1 GHz; the gains within 0.02 dB), 0.04 MHz, 1 ns and
-   0.4 ps.
+   0.4 ps. With the project row ripple_400_mismatch added (four more
+   response runs at ff_hot, 400 MHz), the clean-clone CI run of commit
+   4dfdc50 used 186.0 CPU-minutes and read every other figure the same.
 
    Refused:
 

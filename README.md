@@ -18,7 +18,7 @@ Each switch gate takes its LO phase through a 2 pF coupling capacitor and rests 
 
 ## 2 Results
 
-The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit ad831e6 in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
+The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit 4dfdc50 in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, tt | Bench |
 |---|---|---|---|---|---|---|
@@ -27,6 +27,7 @@ The figures below come from one `signoff run` of signoff/gonpathfilter.toml on c
 | 3-dB bandwidth at 1 GHz | 12 to 40 MHz | 27.0 MHz | 18.6 MHz | 36.7 MHz | 27.6 to 28.5 MHz | resp |
 | Rejection at +/-150 MHz, 800 MHz, worse side | at least 30 dB | 41.0 dB | 43.6 dB | 37.4 dB | 38.8 to 40.9 dB | resp |
 | Passband ripple at 400 MHz (project row) | at most 1 dB | 0.27 dB | 0.07 dB | 0.68 dB | | resp |
+| Passband ripple at 400 MHz, mismatch sample at ff_hot (project row) | at most 1 dB | | | 0.54 to 0.72 dB | | resp |
 | Supply power at 1 GHz | at most 20 mW | 13.0 mW | | | | resp |
 | Wake-up to within 1 dB, 800 MHz | at most 250 ns | 131.5 ns | 143.4 ns | 119.7 ns | | function |
 | Wake-up 5 ns after a power-down from Ready (project row) | at most 250 ns | 131.5 ns | 143.4 ns | 119.7 ns | | function |
@@ -34,6 +35,7 @@ The figures below come from one `signoff run` of signoff/gonpathfilter.toml on c
 | Input switch gate stress, four bursts (project row) | at most 1.4 V | 1.05 V | 1.14 V | 1.12 V | | function |
 | Input switch gate stress at ss, -40 C, 1.32 V (project row) | at most 1.4 V | | 1.28 V | | | clkgen |
 | Power-down current | at most 10 uA | | | 3.53 uA | | pdown |
+| Clock generator node off its rail in power-down, CLK2X running (project row) | at most 0.15 V | | | 0.103 V | | pdown |
 | Worst loop phase margin (VDDG regulator) | at least 45 deg | 66.7 deg | 73.6 deg | 63.5 deg | | loopstb |
 | Bias start-up from zero state | at most 150 ns | 86.4 ns | 102.8 ns | 70.8 ns | | startup |
 | Least LO phase gap at VGB + 50 mV, 400 MHz / 1 GHz (project row) | at least 0 ps | 8.8 / 6.1 ps | 15.6 / 28.2 ps | 6.9 / 4.1 ps | | clkgen |
@@ -62,7 +64,7 @@ The core is drawn (doc/core_layout.png) and checked by signoff/npf_core.toml, wh
 | C_d, each of four, tt | 25.43 pF, spread 0.011% (project row, at most 0.5%) | core_caps |
 | P and M of one C_d to the rest of the core | 20.6 fF apart at worst (project row, at most 25 fF) | core_caps |
 
-The whole `.ci/run` of commit ad831e6 took 25 minutes on 8 cores and its simulations used 172.3 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows. By the wall time of each run folder, the response bench took about 101 of them, the function bench 26, the clock generator bench 22, the model bench 10, the start-up bench 7 and the power-down bench 4 (design notes 5.18 and 5.19 say where the time goes). The four planted faults (layout, logic, regulator, output stage) were each caught.
+The whole `.ci/run` of commit 4dfdc50 took 27 minutes on 8 cores and its simulations used 186.0 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows. By the wall time of each run folder, the response bench took about 116 of them (25 runs), the function bench 24, the clock generator bench 22, the model bench 10, the start-up bench 6 and the power-down bench 4 (design notes 5.18 and 5.19 say where the time goes). The four planted faults (layout, logic, regulator, output stage) were each caught.
 
 ## 3 Pins
 
