@@ -615,6 +615,20 @@ repository. None comes from the model or an extracted layout.
    budget, so the setting stays and the in-band difference at ss_cold
    stays listed.
 
+   Three settings between the two were run at ss_cold, 1 GHz on the same
+   deck (scratch copies of the CI run of commit 4dfdc50), with the CPU
+   time against 209 s for the CI setting and the largest difference from
+   the reference in band and over the passband:
+
+   - xtrtol 2: 247 s, 0.03 and 0.06 dB, 0.16 dB at +/-150 MHz.
+   - reltol 5e-4: 271 s, 0.04 and 0.08 dB, 0.21 dB at +/-150 MHz.
+   - reltol 5e-4 and xtrtol 2: 312 s, 0.02 and 0.03 dB, 0.09 dB at
+     +/-150 MHz.
+
+   The cheapest, xtrtol 2, holds the 0.1 dB aim at 18% more time per run.
+   The options reach every whole-circuit run, so it would take the CI's
+   186.0 CPU-minutes to about 220, over the budget of 200.
+
 6 Whole macro at the corners
 ==============================================================================
 
