@@ -65,16 +65,16 @@ echo "pd_ua = $&pd_ua"
 let worst = 0
 let tt = time
 let span = (tt ge tpd0)*(tt le tstop)
-foreach node ckr ck ckm ckb enb na pa1 pab pa nb pb1 pbb pb mx my sx sy ea1x ea1y ea2x ea eb1x eb1y eb rb locb p1b lo1a lo1b p2b lo2a lo2b p3b lo3a lo3b p4b lo4a lo4b rk rkb c1x c1y c2x c2y c3x c3y c4x c4y
-  let node_v = v(xdut.xclkgen.$node)
-  let off = vecmax(((node_v lt vdd/2)*node_v + (node_v ge vdd/2)*(vdd - node_v))*span)
-  echo "node $node: $&off V from its rail"
-  if off gt worst
-    let worst = off
-    set worst_node = $node
-  end
-end
-foreach node xdut.lo1 xdut.lo2 xdut.lo3 xdut.lo4 xdut.loc clkseq
+foreach node xdut.xclkgen.ckr xdut.xclkgen.ck xdut.xclkgen.ckm xdut.xclkgen.ckb xdut.xclkgen.enb
++ xdut.xclkgen.na xdut.xclkgen.pa1 xdut.xclkgen.pab xdut.xclkgen.pa xdut.xclkgen.nb xdut.xclkgen.pb1
++ xdut.xclkgen.pbb xdut.xclkgen.pb xdut.xclkgen.mx xdut.xclkgen.my xdut.xclkgen.sx xdut.xclkgen.sy
++ xdut.xclkgen.ea1x xdut.xclkgen.ea1y xdut.xclkgen.ea2x xdut.xclkgen.ea xdut.xclkgen.eb1x
++ xdut.xclkgen.eb1y xdut.xclkgen.eb xdut.xclkgen.rb xdut.xclkgen.locb xdut.xclkgen.p1b
++ xdut.xclkgen.lo1a xdut.xclkgen.lo1b xdut.xclkgen.p2b xdut.xclkgen.lo2a xdut.xclkgen.lo2b
++ xdut.xclkgen.p3b xdut.xclkgen.lo3a xdut.xclkgen.lo3b xdut.xclkgen.p4b xdut.xclkgen.lo4a
++ xdut.xclkgen.lo4b xdut.xclkgen.rk xdut.xclkgen.rkb xdut.xclkgen.c1x xdut.xclkgen.c1y
++ xdut.xclkgen.c2x xdut.xclkgen.c2y xdut.xclkgen.c3x xdut.xclkgen.c3y xdut.xclkgen.c4x
++ xdut.xclkgen.c4y xdut.lo1 xdut.lo2 xdut.lo3 xdut.lo4 xdut.loc clkseq
   let node_v = v($node)
   let off = vecmax(((node_v lt vdd/2)*node_v + (node_v ge vdd/2)*(vdd - node_v))*span)
   echo "node $node: $&off V from its rail"

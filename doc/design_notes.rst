@@ -500,7 +500,8 @@ repository. None comes from the model or an extracted layout.
    changed the iterations by less than 2%, and Gear took 37% more (first
    200 ns, scratch copies). The cost of a run is the number of MOS
    instances times the number of iterations, and the core, bias block and
-   clock generator put 414 MOS instances into every whole-circuit run.
+   clock generator put 414 MOS instances into every whole-circuit run
+   before the change of 5.19.
 
 5.19 CI budget: one mirror instance and shorter bench timing
    Kept:
@@ -532,14 +533,15 @@ repository. None comes from the model or an extracted layout.
      70 ns, about 60 ns after LOEN, where its own check asks for 50 ns.
      At ss_cold (400 MHz, 1 GHz, 1 GHz at 1.32 V) and at ff_hot, 1 GHz
      (signoff sim, extracted core) the least gaps read 15.6, 28.2, -0.4 and
-     4.1 ps against 15.6, 26.8, -0.5 and 4.1 ps in the CI run, the stress
+     4.1 ps against 15.6, 26.8, -0.5 and 4.1 ps in the CI run of commit
+     b2cc593, the stress
      at 1.32 V 1.284 against 1.286 V, and the divider's highest fLO at
      ss_cold, 1 GHz 1.221 against 1.269 GHz, one cycle of the 4% sweep
      apart (1.223 GHz at 400 MHz in both). The iterations fell by 12 to
      17%.
    - The power-down bench averages its current from 200 to 275 ns after EN
      falls instead of 275 to 350 ns. Written out in a scratch copy of the
-     CI run's deck at ff_hot, the supply current fell to 3.47 uA in the
+     deck of the CI run of commit b2cc593 at ff_hot, the supply current fell to 3.47 uA in the
      25 ns from 150 ns after EN fell and then stayed between 3.19 and
      3.52 uA. The shorter bench read 3.525 against 3.527 uA (signoff sim,
      extracted core).
@@ -584,7 +586,10 @@ repository. None comes from the model or an extracted layout.
    with EN low its stack's middle node is open, and the clock device
    shares ckr's charge with it (signoff sim, extracted core). The inverters
    that ckr drives see a pMOS at 0.1 V of gate drive for a moment, which
-   the power-down current of 3.53 uA already contains.
+   the power-down current of 3.53 uA already contains. The limit of 0.15 V
+   is under 0.6 of the threshold at ff_hot, 0.26 V for the nMOS and 0.25 V
+   for the pMOS at 100 nA W/L (scratch DC run, 1 um by 0.13 um devices);
+   a node that nothing holds drifts towards mid-supply, far past it.
 
 5.21 Tolerance references at 400 MHz and 1 GHz
    Response runs with reltol of 1e-4 and xtrtol of 1 (scratch copies of the

@@ -308,7 +308,8 @@ figure; none comes from the model or an extracted layout yet.
      - Closed: a response window of half a step's period, shorter function,
        clock generator and power-down decks and one instance for the
        replica mirror's sixteen copies (design notes 5.15 and 5.19).
-     - clean-clone CI run of commit ad831e6, 172.3 CPU-minutes.
+     - clean-clone CI runs of commits ad831e6 (172.3 CPU-minutes) and
+       4dfdc50 (186.0, with the ripple mismatch row at ff_hot).
    * - R38
      - Switch stress at the 1.32 V crossing leaves about 30 mV for signal.
      - margin

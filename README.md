@@ -18,7 +18,7 @@ Each switch gate takes its LO phase through a 2 pF coupling capacitor and rests 
 
 ## 2 Results
 
-The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit 4dfdc50 in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
+The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit 4dfdc50 in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt, and four at ff_hot for the ripple row that says so. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, tt | Bench |
 |---|---|---|---|---|---|---|
