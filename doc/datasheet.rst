@@ -175,7 +175,7 @@ OpenROAD flow for ihp-sg13g2 with CLKSEQ at 3.333 ns (fLO = 1.2 GHz) and a
 The figures below come from the transistors, with the core as its
 extracted layout and the clock generator, bias block and output stage as
 schematics with estimated wire loads, in one clean-clone CI run of commit
-4dfdc50 (``signoff run signoff/gonpathfilter.toml``), which ended in
+e1e77aa (``signoff run signoff/gonpathfilter.toml``), which ended in
 SIGNOFF PASS. Mismatch figures are
 four fixed-seed samples at tt. Gain is referred to the voltage that a
 matched 100 ohm load would see.
@@ -477,5 +477,6 @@ metal density of the capacitor array, the in-band accuracy of the CI's
 time step at ss_cold (up to 0.25 dB from a tighter reference) and the
 margin of the LO phase gap at ff_hot, 1 GHz if the switch gates carry the
 fringe capacitance that the extraction leaves out (0.2 ps instead of
-4.1 ps), each with its reason. The CI run of section 4 used 186.0 of the
-200 CPU-minutes that its budget allows.
+4.1 ps), each with its reason. The CI run of section 4 used 193.7 of the
+200 CPU-minutes that its budget allows (186.0 in a run of the same
+simulations on commit 4dfdc50).

@@ -563,6 +563,9 @@ repository. None comes from the model or an extracted layout.
    0.4 ps. With the project row ripple_400_mismatch added (four more
    response runs at ff_hot, 400 MHz), the clean-clone CI run of commit
    4dfdc50 used 186.0 CPU-minutes and read every other figure the same.
+   The run of commit e1e77aa, with the same simulations and the same
+   figures, used 193.7: the sum varies by some 4% between runs on this
+   machine, which leaves about 3% of the budget to spare at worst.
 
    Refused:
 

@@ -309,7 +309,8 @@ figure; none comes from the model or an extracted layout yet.
        clock generator and power-down decks and one instance for the
        replica mirror's sixteen copies (design notes 5.15 and 5.19).
      - clean-clone CI runs of commits ad831e6 (172.3 CPU-minutes) and
-       4dfdc50 (186.0, with the ripple mismatch row at ff_hot).
+       4dfdc50 and e1e77aa (186.0 and 193.7 for the same simulations,
+       with the ripple mismatch row at ff_hot).
    * - R38
      - Switch stress at the 1.32 V crossing leaves about 30 mV for signal.
      - margin

@@ -18,7 +18,7 @@ Each switch gate takes its LO phase through a 2 pF coupling capacitor and rests 
 
 ## 2 Results
 
-The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit 4dfdc50 in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt, and four at ff_hot for the ripple row that says so. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
+The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit e1e77aa in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt, and four at ff_hot for the ripple row that says so. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, tt | Bench |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The core is drawn (doc/core_layout.png) and checked by signoff/npf_core.toml, wh
 | C_d, each of four, tt | 25.43 pF, spread 0.011% (project row, at most 0.5%) | core_caps |
 | P and M of one C_d to the rest of the core | 20.6 fF apart at worst (project row, at most 25 fF) | core_caps |
 
-The whole `.ci/run` of commit 4dfdc50 took 27 minutes on 8 cores and its simulations used 186.0 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows. By the wall time of each run folder, the response bench took about 116 of them (25 runs), the function bench 24, the clock generator bench 22, the model bench 10, the start-up bench 6 and the power-down bench 4 (design notes 5.18 and 5.19 say where the time goes). The four planted faults (layout, logic, regulator, output stage) were each caught.
+The whole `.ci/run` of commit e1e77aa took 28 minutes on 8 cores and its simulations used 193.7 CPU-minutes, printed at the end of the run, against the 200 that a 2-core CI machine allows; the run of commit 4dfdc50, with the same simulations and the same figures, used 186.0, so the sum varies by some 4% from run to run. By the wall time of each run folder of the later run, the response bench took about 121 of them (25 runs), the function bench 25, the clock generator bench 24, the model bench 11, the start-up bench 6 and the power-down bench 4 (design notes 5.18 and 5.19 say where the time goes). The four planted faults (layout, logic, regulator, output stage) were each caught.
 
 ## 3 Pins
 
