@@ -24,6 +24,13 @@ flat-topped fourth-order passband. A SystemVerilog sequencer, clocked at
 fLO/4 by the macro, enables the bias, holds the baseband at its common mode,
 then releases the LO and raises READY.
 
+The clock generator divides CLK2X by two and decodes the four LO phases
+from a non-overlapping pair at 2 fLO. LO2 and LO4 take their width from the
+high half of each CLK2X period and LO1 and LO3 from the low half. Near
+1 GHz at the slow corner, a CLK2X a few percent off 50% duty loses the
+narrower pair of phases; a CLK2X taken through a kit clock buffer fails
+there in this way.
+
 The signal path and the control blocks are shown below.
 
 .. code-block:: text
@@ -56,7 +63,7 @@ The macro's pins are listed in the table below.
      - RF output to the mixer, up to 0.5 pF per side, DC level about 0.75 V
    * - CLK2X
      - input
-     - clock at 2 fLO, rail to rail
+     - clock at 2 fLO, rail to rail, 50% duty at the pin
    * - EN
      - input
      - bias and clock enable, from the sequencer
@@ -172,9 +179,10 @@ OpenROAD flow for ihp-sg13g2 with CLKSEQ at 3.333 ns (fLO = 1.2 GHz) and a
 4 Electrical characteristics
 ==============================================================================
 
-The figures below come from the transistors, with the core as its
-extracted layout and the clock generator, bias block and output stage as
-schematics with estimated wire loads, in one clean-clone CI run of commit
+The figures below come from the transistors with CLK2X at 50% duty,
+with the core as its extracted layout and the clock generator, bias block
+and output stage as schematics with estimated wire loads, in one
+clean-clone CI run of commit
 e1e77aa (``signoff run signoff/gonpathfilter.toml``), which ended in
 SIGNOFF PASS. Mismatch figures are
 four fixed-seed samples at tt. Gain is referred to the voltage that a

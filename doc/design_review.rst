@@ -325,6 +325,12 @@ figure; none comes from the model or an extracted layout yet.
      - blocks a row at 1.2 GHz
      - The ring has its own clock buffer.
      - bench clkgen, fmax_ghz.
+   * - R40
+     - A CLK2X a few percent off 50% duty, as a kit clock buffer gives,
+       loses the narrower LO pair near 1 GHz at ss_cold.
+     - interface
+     - Datasheet and README require 50% duty at the pin.
+     - None; the benches drive 50%.
 
 2 Cases that held
 ==============================================================================

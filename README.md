@@ -14,11 +14,11 @@ The signal path and the control blocks are shown below.
  npf_seq (SystemVerilog): en_req -> EN, PRE, LOEN, READY ;  npf_bias: VDDG, VGB, VCM, VBN, precharge
 ```
 
-Each switch gate takes its LO phase through a 2 pF coupling capacitor and rests at VGB, about 0.2 V under the switch threshold, through R_g. When the LO starts, the mean of the four LO lines falls by three quarters of VDD; the clock generator's output LOC then steps the other way through a matched 12 pF and 0.67 kohm network into VGB, so the gates' charge is returned and VGB holds. A clamp at the middle of each R_g empties the gates while EN is low, so a burst may start a few ns after the last one ends. Adjacent LO phases come from the two sides of a non-overlapping pair at 2 fLO, so they never conduct together.
+Each switch gate takes its LO phase through a 2 pF coupling capacitor and rests at VGB, about 0.2 V under the switch threshold, through R_g. When the LO starts, the mean of the four LO lines falls by three quarters of VDD; the clock generator's output LOC then steps the other way through a matched 12 pF and 0.67 kohm network into VGB, so the gates' charge is returned and VGB holds. A clamp at the middle of each R_g empties the gates while EN is low, so a burst may start a few ns after the last one ends. Adjacent LO phases come from the two sides of a non-overlapping pair at 2 fLO, so they never conduct together. LO2 and LO4 take their width from the high half of each CLK2X period and LO1 and LO3 from the low half. Near 1 GHz at the slow corner, a CLK2X a few percent off 50% duty loses the narrower pair of phases; a CLK2X taken through a kit clock buffer fails there in this way.
 
 ## 2 Results
 
-The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit e1e77aa in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt, and four at ff_hot for the ripple row that says so. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
+The figures below come from one `signoff run` of signoff/gonpathfilter.toml on commit e1e77aa, with CLK2X at 50% duty, in a clean clone with `.ci/run`, which ended in SIGNOFF PASS (run folders build/signoff/gonpathfilter/spec/BENCH/CORNER). The core in every bench is the extracted layout (Magic's extraction with its fingers merged back into the schematic's devices); the clock generator, bias block and output stage are schematics with estimated wire loads, and the sequencer is co-simulated. Mismatch is four fixed-seed samples at tt, and four at ff_hot for the ripple row that says so. Only the last three rows come from the model, on parameters that its bench measured in the same run. Every locked row is met at every corner and in mismatch; the model's noise figure estimate misses its stretch row, and what is not met stands in signoff/pending.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, tt | Bench |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The macro's pins are listed in the table below.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IN_P, IN_N | input | RF input from the LNA, 100 ohm differential, AC coupled inside |
 | OUT_P, OUT_N | output | RF output to the mixer, up to 0.5 pF per side, DC level about 0.75 V |
-| CLK2X | input | clock at 2 fLO, rail to rail |
+| CLK2X | input | clock at 2 fLO, rail to rail, 50% duty at the pin |
 | EN | input | bias and clock enable from the sequencer |
 | PRE | input | baseband precharge to VCM while high |
 | LOEN | input | LO enable, retimed inside |
