@@ -487,4 +487,6 @@ margin of the LO phase gap at ff_hot, 1 GHz if the switch gates carry the
 fringe capacitance that the extraction leaves out (0.2 ps instead of
 4.1 ps), each with its reason. The CI run of section 4 used 193.7 of the
 200 CPU-minutes that its budget allows (186.0 in a run of the same
-simulations on commit 4dfdc50).
+simulations on commit 4dfdc50). The clean-clone CI run of commit d6385f8,
+with the same simulations on a host about 1.7 times slower per core, used
+444.9, and that miss stands in signoff/pending.

@@ -135,4 +135,4 @@ The datasheet is doc/datasheet.rst. doc/model_response.png is build/model/respon
 
 ## 7 Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, with its reason. At the time of writing these are the estimated noise figure of the model against its 12 dB stretch row, the metal density of the C_d array, the in-band accuracy of the CI's time step at ss_cold against tighter references, and the phase gap's margin if the switch gates carry the fringe capacitance that the extraction leaves out. CI prints the list at the end of each run.
+signoff/pending lists every row that is not met and every part that is not built yet, with its reason. At the time of writing these are the estimated noise figure of the model against its 12 dB stretch row, the metal density of the C_d array, the in-band accuracy of the CI's time step at ss_cold against tighter references, the phase gap's margin if the switch gates carry the fringe capacitance that the extraction leaves out, and the CI's CPU time on a slower host (444.9 CPU-minutes in the clean-clone run of commit d6385f8, with the same simulations as the run of section 2). CI prints the list at the end of each run.
