@@ -489,4 +489,4 @@ fringe capacitance that the extraction leaves out (0.2 ps instead of
 200 CPU-minutes that its budget allows (186.0 in a run of the same
 simulations on commit 4dfdc50). The clean-clone CI run of commit d6385f8,
 with the same simulations on a host about 1.7 times slower per core, used
-444.9, and that miss stands in signoff/pending.
+444.9 (design notes 5.22), and that miss stands in signoff/pending.

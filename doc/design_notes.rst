@@ -141,6 +141,19 @@ repository. None comes from the model or an extracted layout.
    set, and the check that the divider starts from each parked state
    failed with that node at 0.57 V. The bench sets both nodes.
 
+1.21 Narrower phase pair with an off-duty CLK2X
+   pa is high while CLK2X is low and pb while it is high, so LO1 and LO3
+   take their width from the low half of each CLK2X period and LO2 and LO4
+   from the high half: with CLK2X high for 45% of a 2 GHz period, LO1 and
+   LO3 were 227 ps wide and LO2 and LO4 161 ps (scratch deck of the
+   clock generator's schematic, 1 pF on each LO, plain ngspice at tt). Near
+   1 GHz at the slow corner the decoder and driver chain swallows a pulse
+   much narrower than a 50% clock gives (sections 1.13 and 1.15), so a
+   CLK2X a few percent off 50% loses the narrower pair. The benches square
+   a symmetric source up with a kit inverter on a supply at VDD, which
+   gives about 50% at the pin, so no bench showed it. The cell is
+   unchanged; the pin tables require 50% duty at the CLK2X pin.
+
 2 Filter core
 ==============================================================================
 
@@ -636,6 +649,17 @@ repository. None comes from the model or an extracted layout.
    The cheapest, xtrtol 2, holds the 0.1 dB aim at 18% more time per run.
    The options reach every whole-circuit run, so it would take the CI's
    186.0 CPU-minutes to about 220, over the budget of 200.
+
+5.22 CI budget on a slower host
+   The clean-clone CI run of commit d6385f8, which changed documents only
+   and ran the same simulations as that of e1e77aa (193.7 CPU-minutes),
+   used 444.9 CPU-minutes and took 64 minutes on 8 cores. Its response
+   deck at tt, 800 MHz (extracted core), rerun alone on the idle host with
+   one thread, took 441 CPU-s against the 258 of section 5.16, so that
+   host runs the kit's models about 1.7 times slower per core, and eight
+   runs at once slow each run further. signoff's start-up file sets one
+   thread a run, so threads are not the cause. No fix yet: the miss stands
+   in signoff/pending as ci_time.
 
 6 Whole macro at the corners
 ==============================================================================
